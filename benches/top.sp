@@ -1,0 +1,172 @@
+* Kedlo top: kedlo_cal in d_cosim, one counter window from one step above the dead band, then lock
+.include $ROOT/spice/kedlo_core.spice
+.include $ROOT/spice/kedlo.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param fref=283.333e6
+.csparam vsup={vdd}
+.csparam fref={fref}
+
+* supplies and the IP
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+vband band 0 {vdd}
+
+vref ref_source 0 pulse(0 {vdd} 0 50p 50p {0.5/fref-50p} {1/fref})
+rref ref_source ref_in 50
+vrf rf_source 0 0
+rrf rf_source rf_in 50
+
+xk vdd 0 ref_in band code5 code4 code3 code2 code1 code0 inj_en div_en div_out ref_clk
++ rf_in bb_ip bb_in bb_qp bb_qn kedlo
+
+* bench controls, stepped between phases
+vrst rst_level 0 0
+vcal cal_level 0 0
+vallow allow_level 0 0
+vp5 preset5 0 0
+vp4 preset4 0 0
+vp3 preset3 0 0
+vp2 preset2 0 0
+vp1 preset1 0 0
+vp0 preset0 0 0
+
+* calibration logic in Icarus
+aadc [ref_clk div_out rst_level cal_level preset5 preset4 preset3 preset2 preset1 preset0]
++ [d_ref d_div d_rst d_cal d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] to_digital
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+acal [d_ref d_div d_rst d_cal d_p5 d_p4 d_p3 d_p2 d_p1 d_p0]
++ [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_inj d_diven d_n8 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0] calibration
+.model calibration d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/kedlo_cal_cosim.vvp"])
+adac [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_inj d_diven]
++ [cal_c5 cal_c4 cal_c3 cal_c2 cal_c1 cal_c0 cal_inj cal_diven] to_analog
+adac_count [d_n8 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0]
++ [count8 count7 count6 count5 count4 count3 count2 count1 count0] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* logic outputs through kit cells; the bench holds injection off until the calibration run
+xb5 code5 cal_c5 vdd_logic 0 sg13g2_buf_1
+xb4 code4 cal_c4 vdd_logic 0 sg13g2_buf_1
+xb3 code3 cal_c3 vdd_logic 0 sg13g2_buf_1
+xb2 code2 cal_c2 vdd_logic 0 sg13g2_buf_1
+xb1 code1 cal_c1 vdd_logic 0 sg13g2_buf_1
+xb0 code0 cal_c0 vdd_logic 0 sg13g2_buf_1
+xbinj inj_en cal_inj allow_level vdd_logic 0 sg13g2_and2_1
+xbdiv div_en cal_diven vdd_logic 0 sg13g2_buf_1
+
+.ic v(xk.s0p)={vdd} v(xk.s0n)=0
+.save v(xk.xmixi.gp) v(inj_en) v(cal_level) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+let half = vsup/2
+let ref_period = 1/fref
+let lo_target = 3*fref
+
+* free-running runs at presets 16 and 48 with injection blocked
+let codes = vector(2)
+let free = vector(2)
+let codes[0] = 16
+let codes[1] = 48
+let phase = 0
+let phase_end = 0
+while phase < 2
+  let code = codes[phase]
+  alter vp5 dc = floor(code/32)*vsup
+  alter vp4 dc = (floor(code/16) - 2*floor(code/32))*vsup
+  alter vp3 dc = (floor(code/8) - 2*floor(code/16))*vsup
+  alter vp2 dc = (floor(code/4) - 2*floor(code/8))*vsup
+  alter vp1 dc = (floor(code/2) - 2*floor(code/4))*vsup
+  alter vp0 dc = (code - 2*floor(code/2))*vsup
+  alter vrst dc = 0
+  let release = phase_end + 5n
+  let settled = phase_end + 30n
+  let phase_end = phase_end + 70n
+  delete all
+  stop when time > $&release
+  if phase = 0
+    tran 5p 3u 0 20p
+  else
+    resume
+  end
+  alter vrst dc = vsup
+  delete all
+  stop when time > $&phase_end
+  resume
+  let swing_min = vsup
+  let swing_max = 0
+  let edge_first = 0
+  let edge_last = 1
+  meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
+  meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
+  meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=21 td=$&settled
+  if swing_min > 0.1*vsup or swing_max < 0.9*vsup or edge_last > phase_end
+    echo "error: no full-swing free-running LO at preset $&code"
+    quit 1
+  end
+  let free[phase] = 20/(edge_last - edge_first)
+  let phase = phase + 1
+end
+
+* preset: the lowest code whose count reads at least 196, so one step above the dead band
+let slope = (free[1] - free[0])/(codes[1] - codes[0])
+let preset = ceil(codes[0] + (196*fref/64 - free[0])/slope)
+if preset < 1
+  let preset = 1
+end
+if preset > 63
+  let preset = 63
+end
+let code = preset
+alter vp5 dc = floor(code/32)*vsup
+alter vp4 dc = (floor(code/16) - 2*floor(code/32))*vsup
+alter vp3 dc = (floor(code/8) - 2*floor(code/16))*vsup
+alter vp2 dc = (floor(code/4) - 2*floor(code/8))*vsup
+alter vp1 dc = (floor(code/2) - 2*floor(code/4))*vsup
+alter vp0 dc = (code - 2*floor(code/2))*vsup
+alter vrst dc = 0
+let release = phase_end + 5n
+delete all
+stop when time > $&release
+resume
+alter vrst dc = vsup
+let cal_start = release + 20n
+delete all
+stop when time > $&cal_start
+resume
+
+* one window, cut in the settling time of the next; injection allowed once the logic holds it off
+alter vcal dc = vsup
+let allow_time = cal_start + 10*ref_period
+delete all
+stop when time > $&allow_time
+resume
+alter vallow dc = vsup
+let cal_stop = cal_start + 279*ref_period
+delete all
+stop when time > $&cal_stop
+resume
+alter vcal dc = 0
+
+* lock: 200 ns after injection returns, then 34 reference periods
+let run_end = cal_stop + 40*ref_period + 200n + 35*ref_period
+delete all
+stop when time > $&run_end
+resume
+
+echo "fref = $&fref" > top_setup.txt
+echo "lo_target = $&lo_target" >> top_setup.txt
+echo "vdd = $&vsup" >> top_setup.txt
+echo "preset = $&preset" >> top_setup.txt
+echo "cal_start = $&cal_start" >> top_setup.txt
+echo "cal_stop = $&cal_stop" >> top_setup.txt
+echo "free_16 = $&free[0]" >> top_setup.txt
+echo "free_48 = $&free[1]" >> top_setup.txt
+wrdata top.dat v(xk.xmixi.gp) v(inj_en) v(cal_level) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+.endc
+.end

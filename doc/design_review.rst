@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the
+requirements and the plan alone. They worked concrete cases by hand, and every finding below was fixed in the
+plan before the first schematic. A second reading of the plan added the cases R1 to R4. The last column names
+the run that covers each case; where that run does not exist yet it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A strong-inversion beta multiplier makes the ring current go as 1/R², so the fixed-code frequency spreads
+       about 1.6:1 between the slow and fast resistor corners and codes 2 and 61 no longer bracket the bands.
+     - blocking
+     - Weak-inversion PTAT branch plus a CTAT branch, both over rppd, so the current depends on R once. DAC base
+       of 76 units, estimated wire loads in every leaf.
+     - The tuning rows over 20 mismatch samples at ss_hot and ff_cold, and ``make spread`` (table in the
+       README). The extracted-core runs come with the layout.
+   * - DR2
+     - At 133.3 MHz a fourth window is open when the 7.2 us slot ends. With div_en falling the counter is never
+       cleared, done never returns, and the next slot steps the wrong way. A stopped ring hangs the loop.
+     - major
+     - On cal_en falling the gate closes, div_en stays high until the handshake ends, and the partial count is
+       discarded. The counter is cleared on every synchronised window start. A missing done reads as count 0
+       after 16 reference cycles. Div-domain flops reset asynchronously.
+     - The Icarus bench ``sim/kedlo_cal_tb.sv``: two successive slots, cal_en falling at cycles 1, 128 and 255
+       and in the handshake, a stopped ring, saturation at 0 and 63.
+   * - DR3
+     - A gate-delay pulse does not track the calibrated LO period. It gives 1.5% lock range at ff_cold and 18%
+       of the period at ss_hot.
+     - major
+     - The pulse width comes from a replica starved stage on the DAC current with its own band load.
+     - lock_range_2pct at the four band-edge points and every corner.
+   * - DR4
+     - An NMOS injection switch near mid-rail has almost no overdrive at ss_cold.
+     - major
+     - Transmission-gate switch with complementary pulses, and dummy gates on the other stages.
+     - lock_range_2pct at ss_cold.
+   * - DR5
+     - The symmetric ring has a p = n operating point that a noiseless transient keeps, and a failed measure
+       silently keeps an old value.
+     - major
+     - Every deck sets .ic on stage 0 without uic. Every measurement needs full-swing crossings ahead of its
+       window. The ringstart bench starts the ring from a 0.1 us ramp with only a seeded noise current.
+     - The measurement tests with flat, small-signal and late-starting waveforms, and the ring_start row.
+   * - DR6
+     - The lock bench used the nearest code, so it never saw the 1.56% residue that calibration may leave.
+     - major
+     - The lock-range rows move the reference 2% from a third of the chosen code's free-running frequency,
+       at the four band-edge points.
+     - lock_range_2pct (and lock_range_3pct, stretch).
+   * - DR7
+     - I and Q share rf_in at 50% duty, so their hold capacitors share charge every quarter cycle.
+     - major
+     - The mixer is sized with both paths on rf_in from 50 ohm, switch resistance at least twice the source,
+       and a hold RC above the LO period and below 8 ns.
+     - conversion_gain at every corner, I and Q each.
+   * - DR8
+     - The CPU estimate was low by about half.
+     - major
+     - Long decks start from a settled bias, the model takes its lock range from one locked run per band, and
+       faults aim at short benches.
+     - CI wall time in the README.
+   * - DR9
+     - Injecting on the I stage holds both I switches on together for part of each period.
+     - minor
+     - Inject on stage 3, take I from stage 0 and Q from stage 2. 1.4 degrees of the I/Q budget goes to the
+       calibration residue.
+     - lo_iq_phase_error at every corner. The lockrange bench prints the I/Q error at ±2%.
+   * - DR10
+     - A band switch in series with a ring node cannot pass the top of the swing at ss_cold.
+     - minor
+     - The switch grounds the MIM's bottom plate.
+     - The low-band tuning rows.
+   * - DR11
+     - About 30 flops clocked at 300 MHz while locked draw power that no transistor row sees.
+     - minor
+     - The reference-domain clock is gated once the logic is idle and locked.
+     - The Icarus bench checks the gate is closed when idle. The flow's power report comes with the flow.
+   * - DR12
+     - At ss with the extracted ring, code 63 may sit just below 900 MHz, leaving no start code above the
+       dead band at 300 MHz.
+     - minor
+     - The main-function bench runs mid high band, at 283.33 MHz.
+     - main_function_typical and main_function.
+   * - DR13
+     - At 0.11%/K of fixed-code drift a compressed temperature ramp uses up the lock margin in 3.9 K.
+     - minor
+     - The model's ramp states its drift per slot, and the fixed-code temperature coefficient is measured.
+     - temperature_ramp_lock (stretch), which comes with the model. Not built yet.
+   * - R1
+     - With the wire crossing the ring is one loop of eight inverters with a DC state (stages 0 and 2 high,
+       1 and 3 low). Unstarved keepers could hold it at code 63, where no gated bench looks.
+     - major
+     - Keepers are starved from the same head and foot as the drivers, so their ratio is the same at every
+       code. The ring_start row runs at codes 0 and 63 in both bands at every corner.
+     - ring_start. A start from the latched state is a scratch run so far, listed in signoff/pending.
+   * - R2
+     - Gating the reference clock with cal_en alone freezes the logic when a slot ends inside a window, and a
+       reset with cal_en low never loads code_preset.
+     - major
+     - The clock runs while cal_en is high, during and after reset until code_preset is loaded, and after
+       cal_en falls until the handshake has ended and inj_en and div_en are back at their locked values.
+     - The Icarus bench (cut windows, reset with cal_en low).
+   * - R3
+     - The main-function bench started below the dead band, and the residue of one step is inside the lock
+       range, so the row passed with the counter path broken.
+     - major
+     - The top bench starts one step above the dead band. Own rows require the code to fall by exactly one
+       and the count to agree with the free-running frequency measured in the same run within one count.
+     - top_code_step and top_count_agreement at tt.
+   * - R4
+     - The I/Q row used the nearest code, with almost no residue, so up to 1.4 degrees of residue error was
+       never seen.
+     - major
+     - Measure the I/Q error with the reference 1.6% above and below a third of the free-running frequency.
+     - Not built yet, listed in signoff/pending. The lockrange bench prints the I/Q error at ±2% meanwhile.

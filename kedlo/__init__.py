@@ -1,0 +1,1 @@
+"""Kedlo measurement and model code."""
