@@ -132,8 +132,10 @@ echo "lock_start = $&lock_start" >> lock_setup.txt
 echo "vdd = $&vsup" >> lock_setup.txt
 echo "code = $&code" >> lock_setup.txt
 echo "free_code = $&free_code" >> lock_setup.txt
-echo "free_16 = $&free[0]" >> lock_setup.txt
-echo "free_48 = $&free[1]" >> lock_setup.txt
+let free_16 = free[0]
+let free_48 = free[1]
+echo "free_16 = $&free_16" >> lock_setup.txt
+echo "free_48 = $&free_48" >> lock_setup.txt
 echo "offset_pct = $&offset" >> lock_setup.txt
 wrdata lock.dat v(xk.xmixi.gp) v(xk.xmixq.gp) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vdd)
 echo "free-running at code $&code: $&free_code Hz"

@@ -27,9 +27,10 @@ xup out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends
 
 * Device noise stands in as a gaussian current on s0n. A .noise run at the
-* balanced operating point (tt, code 0, high band) gives about 15 pA/sqrt(Hz) referred to s0n
-* near 1 GHz, so samples held for 10 ps carry sigma = 15p*sqrt(1/(2*10p)) = 3.4 nA.
-ikick s0n 0 dc 0 trrandom(1 10p 0 3.4n 0)
+* balanced operating point (tt, code 0, high band) refers 10 to 40 pA/sqrt(Hz)
+* to s0n between 100 MHz and 1 GHz. Taking 20 pA/sqrt(Hz), samples held for
+* 50 ps carry sigma = 20p*sqrt(1/(2*50p)) = 2 nA.
+ikick s0n 0 dc 0 trrandom(1 50p 0 2n 0)
 
 .csparam vdd={vdd}
 
@@ -39,13 +40,13 @@ save s0p s0n
 let ramp_end = 100n
 let top = 0.9*vdd
 let bottom = 0.1*vdd
-let start_ns = 1000
+let start_ns = 10000
 
 * run in 20 ns slices and stop once s0p has made a full-swing cycle
 let finish = 120n
 stop when time = 120n
-tran 10p 300n
-while finish lt 301n
+tran 50p 3u 0 100p
+while finish lt 3.001u
   let t_rise = -1
   let t_fall = -1
   let t_again = -1
@@ -61,7 +62,7 @@ while finish lt 301n
     break
   end
   let finish = finish + 20n
-  if finish lt 301n
+  if finish lt 3.001u
     stop when time = $&finish
     resume
   end

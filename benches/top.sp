@@ -85,7 +85,7 @@ while phase < 2
   alter vrst dc = 0
   let release = phase_end + 5n
   let settled = phase_end + 30n
-  let phase_end = phase_end + 70n
+  let phase_end = phase_end + 55n
   delete all
   stop when time > $&release
   if phase = 0
@@ -104,12 +104,12 @@ while phase < 2
   meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
-  meas tran edge_last when v(xk.xmixi.gp)=half rise=21 td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=16 td=$&settled
   if swing_min > 0.1*vsup or swing_max < 0.9*vsup or edge_last > phase_end
     echo "error: no full-swing free-running LO at preset $&code"
     quit 1
   end
-  let free[phase] = 20/(edge_last - edge_first)
+  let free[phase] = 15/(edge_last - edge_first)
   let phase = phase + 1
 end
 
@@ -165,8 +165,10 @@ echo "vdd = $&vsup" >> top_setup.txt
 echo "preset = $&preset" >> top_setup.txt
 echo "cal_start = $&cal_start" >> top_setup.txt
 echo "cal_stop = $&cal_stop" >> top_setup.txt
-echo "free_16 = $&free[0]" >> top_setup.txt
-echo "free_48 = $&free[1]" >> top_setup.txt
+let free_16 = free[0]
+let free_48 = free[1]
+echo "free_16 = $&free_16" >> top_setup.txt
+echo "free_48 = $&free_48" >> top_setup.txt
 wrdata top.dat v(xk.xmixi.gp) v(inj_en) v(cal_level) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc
 .end

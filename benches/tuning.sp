@@ -1,4 +1,6 @@
-Kedlo free-running frequency at codes 2 and 61 in both bands
+Kedlo free-running frequency at codes 2 and 61 in both bands, and 32 for the spread table
+.param spread=0
+.csparam spread={spread}
 .include $ROOT/spice/kedlo_core.spice
 .include $ROOT/spice/kedlo.spice
 
@@ -39,15 +41,18 @@ foreach band 0 1
   if $band eq 0
     alter vband dc=0
     set name = low
-    set stop = 24n
+    set stop = 30n
     let cycles = 4
   else
     alter vband dc=$&vhigh
     set name = high
-    set stop = 15n
+    set stop = 17n
     let cycles = 5
   end
-  foreach code 2 61
+  foreach code 2 32 61
+    if $code eq 32 and spread eq 0
+      continue
+    end
     let bits = $code
     let weight = 32
     foreach pin vcode5 vcode4 vcode3 vcode2 vcode1 vcode0

@@ -10,6 +10,8 @@ create_clock -name clk_div -period $div_period [get_ports clk_div]
 
 # The prescaler output is unrelated to the reference. Every crossing goes
 # through a two-flop synchroniser, and count is read only after done has crossed.
+# rst_n releases the div-domain flops unsynchronised, which is safe because
+# their next state equals the reset state while the window gate is low.
 set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks clk_div]
 
 # Derates

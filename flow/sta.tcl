@@ -18,7 +18,7 @@ if { ![check_setup -verbose -no_clock -unconstrained_endpoints -loops -generated
 
 report_checks -path_delay max -group_path_count 2 -format full_clock_expanded -digits 4
 report_checks -path_delay min -group_path_count 2 -format full_clock_expanded -digits 4
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
 
 puts "$corner setup [format %.4f [worst_slack -max]]"
 puts "$corner hold [format %.4f [worst_slack -min]]"

@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and fix. Figures come from scratch
+runs on the schematic unless a note names a signoff run.
+
+Bias
+----
+
+PTAT copy too large
+   In weak inversion the sg13_lv NMOS gains about 30% of current for 0.4 V more drain voltage, even at
+   L = 2 and 4 um. The PTAT copy came out 36% above its ratio and the unit current moved 60%/V with supply.
+   Each NMOS on the n1 net now sits under a cascode that holds its drain at the core's drain voltage (about
+   0.17 V), biased from a narrow diode. Supply sensitivity is now 1.5% over 1.08 to 1.32 V.
+
+Start-up device left partly on
+   A 0.3/30 um pull-up carried 0.36 uA through narrow-width effects, so the sense node sat at 0.65 V and the
+   start-up device added about 3 uA to the core. The pull-up is now 0.15/40 um and the sense device
+   2 x 5/0.5 um, and the sense node sits at 0.01 V once the core runs.
+
+Planted start-up fault is caught at one corner only
+   With the start-up device's drain open, the beta multiplier still leaves its zero-current state through
+   leakage, because its loop gain is about K = 8. The bias_startup row then fails only at ss_cold with the
+   0.1 us ramp (7.1 us against 5 us). The design was left as it is, and the fault entry relies on that corner.
+
+DAC
+---
+
+Code sweep too slow
+   A loop of 64 operating points on the whole IP took 54 s. The dacstep deck now sweeps one source whose
+   value B-sources decode into the six code pins, in one DC analysis of 3 s.
+
+Coarse time step
+   A 20 ps maximum step put 0.6% of error on the high-band period at code 61 in the short dacstep runs. They
+   use 15 ps.
+
+Ring and band bank
+------------------
+
+Common-mode latch
+   With keepers at 0.15 of the driver width, the DC state in which both outputs of each stage sit at a rail
+   held at every corner, even with the noise kick. Keepers are now half the driver width and starved from
+   the same head and foot, so their strength follows the code.
+
+Failed operating point drops the .ic
+   A floating net in a scratch top made the operating point fail, the transient then started from its own
+   operating point without the .ic, and the ring sat at p = n. Every deck now has every pin driven, and every
+   measurement asks for full-swing crossings before its window.
+
+Headroom at the slow corners
+   At ss and 1.08 V the stack of head, driver and foot runs out of headroom, and the frequency stops following
+   the current. Code 61 reaches 716 MHz (high band) and 336 MHz (low band) at ss_hot with the nominal DAC
+   current, where the rows need 900 and 450 MHz. Wider starving devices gave 13% more at ss_hot but pushed
+   code 2 at ff_cold above 800 MHz. This is open, see the pending list.
+
+Pulse generator
+---------------
+
+Runt injection pulse
+   One replica stage on a whole ring half's current gave an 86 ps delay, and injp peaked at 0.38 V. One stage
+   at half the current gives a pulse near T_LO/8.
+
+Mixer and prescaler
+-------------------
+
+Load resistor too small
+   A 1.5 kohm load with 3.7 pF (the same 5.5 ns hold RC) gave +0.26 dB at ss_cold and 900 MHz, because the low
+   resistor divides the held voltage against the switch path. 5 kohm with 1.1 pF gives +2.1 dB.
+
+LO buffer power
+   The first sizing (3 um switch, 3/1 um last stage) drew 163 uW at tt and 900 MHz for both mixers. A 2.5 um
+   switch with a 2.4/0.8 um last stage draws 140 uW. A 2/0.6 um stage saved more but moved the duty to 50.9%
+   and overlapped the two gates for 1.9% of the period, so it was not taken.
+
+Benches
+-------
+
+Comparison signs in .control
+   A '>' inside .control is read as an output redirect, so the decks compare with gt and lt.
+
+Vector elements in echo
+   '$&free[0]' is not expanded by echo, and the lock deck's first run stopped there. Elements are copied into
+   plain vectors first.
+
+Simulation time
+   The first lock run at tt (point 4) took 8.7 minutes of CPU and the top run about 1.8 s for each
+   nanosecond, because of the DAC's 139 unit devices and, in top, the logic's events. In a 40 ns test on the
+   whole IP, reltol 1e-3 instead of 1e-4 ran 1.75 times faster and moved the frequency by 0.09%, and KLU gave
+   another 1.3 times with identical results. The signoff settings now use gear, reltol 1e-3 and KLU.
+
+Calibration logic
+-----------------
+
+Model hangs the bench at time zero
+   The LO model's frequency block, written as always @*, never ran at time zero in Icarus, so the divided
+   clock was scheduled with a zero delay and the bench hung. The block now has an explicit sensitivity list,
+   the frequency starts at zero, and the divider waits while it is not positive.
+
+Window closed before cal_en is seen
+   A bench case that drops cal_en at window cycle 255 expected the count to be discarded. cal_en reaches the
+   logic through a two-flop synchroniser, so the window has already closed and the count is valid. The case
+   now expects one step there, and cycles 1 and 128 expect the count to be discarded.

@@ -1,0 +1,66 @@
+# Kedlo
+
+Kedlo is the local oscillator and quadrature down-converter of a wake-up receiver, on IHP SG13G2 with 1.2 V
+sg13_lv devices and a 1.08 to 1.32 V supply. A four-stage differential current-starved ring runs at exactly three
+times a reference and is injection-locked to it by a narrow pulse on every rising reference edge, in a low band
+(400 to 450 MHz) or a high band (800 to 900 MHz) chosen at a pin. A 6-bit current DAC sets the free-running
+frequency. In idle slots, with injection off, the calibration logic counts prescaler edges over 256 reference
+cycles and moves the code one step toward 192 counts, so the free-running frequency follows temperature and the
+lock only has to remove the residue. Taps two stages apart give I and Q, which drive a 50%-duty passive mixer
+through buffers.
+
+```
+ ref_in ──50Ω──►[pulse_gen]──inj pulse (stage 3)────┐     50Ω──► rf_in
+                   │ ref_clk                         ▼            │
+                   ▼                 code[5:0]   ┌────────┐   ┌───┴────┐
+ cal_en ──►[kedlo_cal (SV)]──────────►[dac]─────►│  ring  │──►│ mixer I│──► bb_ip/bb_in   (stage 0)
+   rst_n       ▲   │ inj_en, div_en     ▲        │+ band_ │   ├────────┤
+               │   └──────────────────┐ │        │  bank  │──►│ mixer Q│──► bb_qp/bb_qn   (stage 2)
+               │ div_out              │ [bias]   └───┬────┘   └────────┘
+               └──────────[prescaler ÷4]◄────────────┘ stage 1 tap, buffered
+ band ─────────────────────────────► band_bank, pulse_gen
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Fixed-code spread
+
+SPREAD_TABLE
+
+## Using it
+
+Two commands do all the set-up and work, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make lo` | builds the netlists and the logic, then runs the main job: the whole IP at tt with kedlo_cal acting in d_cosim, one counter window, then lock |
+| `make check` | runs the measurement tests (pytest), then `signoff run` on each configuration in signoff/ |
+
+`make spread` prints the fixed-code free-running frequency at codes 2, 32 and 61 in both bands at the four
+corners. `.ci/run` installs the Python packages into a venv under build/, builds everything from source, runs
+`make check` and prints signoff/pending.
+
+## Tools
+
+The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys and OpenROAD-flow-scripts (for the logic's
+flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the
+sign-off command installed on the build machine. signoff runs the benches at the four corners, holds each figure to
+the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item is on the pending list, signoff/pending, which CI prints.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| schematic/ | xschem leaf cells: bias, dac, ring, band_bank, pulse_gen, prescaler, mixer |
+| spice/ | hand-written levels above the leaves: kedlo_core and the IP top kedlo |
+| rtl/ | kedlo_cal, the calibration logic |
+| sim/ | the Icarus bench of kedlo_cal, the LO model it runs around, and the d_cosim wrapper |
+| benches/ | ngspice decks that signoff runs |
+| kedlo/ | waveform measurements and the post steps of the decks |
+| flow/ | the OpenROAD flow script and constraints of kedlo_cal |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
+| doc/ | datasheet, design review and design notes |
