@@ -51,28 +51,41 @@ set wr_vecnames
 let half = vsup/2
 let lo_target = 3*fref_point
 let free_ns = 45
-if band_point = 0
+if band_point eq 0
   let free_ns = 75
 end
 
-* free-running runs at codes 16 and 48, then at the code nearest 3x the reference
-let codes = vector(3)
-let free = vector(3)
+* free-running runs at codes 16 and 48, then two secant steps toward 3x the reference
+let codes = vector(4)
+let free = vector(4)
 let codes[0] = 16
 let codes[1] = 48
 let phase = 0
 let phase_end = 0
-while phase < 3
-  if phase = 2
-    let slope = (free[1] - free[0])/(codes[1] - codes[0])
-    let nearest = floor(codes[0] + (lo_target - free[0])/slope + 0.5)
-    let codes[2] = nearest
-    if nearest < 0
-      let codes[2] = 0
+let last = 0
+while phase lt 4
+  if phase ge 2
+    * secant through the last code and the nearest code run before it
+    let partner = 0
+    if phase eq 3 and abs(codes[1] - codes[2]) lt abs(codes[0] - codes[2])
+      let partner = 1
     end
-    if nearest > 63
-      let codes[2] = 63
+    let slope = (free[phase-1] - free[partner])/(codes[phase-1] - codes[partner])
+    if slope le 0
+      echo "error: free-running frequency does not rise with the code"
+      quit 1
     end
+    let next = floor(codes[phase-1] + (lo_target - free[phase-1])/slope + 0.5)
+    if next lt 0
+      let next = 0
+    end
+    if next gt 63
+      let next = 63
+    end
+    if phase eq 3 and next eq codes[2]
+      break
+    end
+    let codes[phase] = next
   end
   let code = codes[phase]
   alter vc5 dc = floor(code/32)*vsup
@@ -85,7 +98,7 @@ while phase < 3
   let phase_end = phase_end + free_ns*1e-9
   delete all
   stop when time > $&phase_end
-  if phase = 0
+  if phase eq 0
     tran 5p 3u 0 20p
   else
     resume
@@ -98,18 +111,36 @@ while phase < 3
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
   meas tran edge_last when v(xk.xmixi.gp)=half rise=16 td=$&settled
-  if swing_min > 0.1*vsup or swing_max < 0.9*vsup or edge_last > phase_end
+  if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
     echo "error: no full-swing free-running LO at code $&code"
     quit 1
   end
   let free[phase] = 15/(edge_last - edge_first)
+  let last = phase
   let phase = phase + 1
 end
-let free_code = free[2]
+
+* of the codes run, the one nearest 3x the reference
+let best = 0
+let index = 1
+while index le last
+  if abs(free[index] - lo_target) lt abs(free[best] - lo_target)
+    let best = index
+  end
+  let index = index + 1
+end
+let code = codes[best]
+alter vc5 dc = floor(code/32)*vsup
+alter vc4 dc = (floor(code/16) - 2*floor(code/32))*vsup
+alter vc3 dc = (floor(code/8) - 2*floor(code/16))*vsup
+alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
+alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
+alter vc0 dc = (code - 2*floor(code/2))*vsup
+let free_code = free[best]
 
 * reference: the point itself, or offset from a third of the free-running frequency
 let fref = fref_point
-if offset <> 0
+if offset ne 0
   let fref = free_code/3*(1 + offset/100)
 end
 let ref_period = 1/fref

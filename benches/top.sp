@@ -67,14 +67,39 @@ let half = vsup/2
 let ref_period = 1/fref
 let lo_target = 3*fref
 
-* free-running runs at presets 16 and 48 with injection blocked
-let codes = vector(2)
-let free = vector(2)
+* free-running runs at presets 16 and 48 with injection blocked, then two secant steps
+* toward a count of 196.5, one step above the dead band
+let count_target = 196.5*fref/64
+let codes = vector(4)
+let free = vector(4)
 let codes[0] = 16
 let codes[1] = 48
 let phase = 0
 let phase_end = 0
-while phase < 2
+let last = 0
+while phase lt 4
+  if phase ge 2
+    let partner = 0
+    if phase eq 3 and abs(codes[1] - codes[2]) lt abs(codes[0] - codes[2])
+      let partner = 1
+    end
+    let slope = (free[phase-1] - free[partner])/(codes[phase-1] - codes[partner])
+    if slope le 0
+      echo "error: free-running frequency does not rise with the code"
+      quit 1
+    end
+    let next = floor(codes[phase-1] + (count_target - free[phase-1])/slope + 0.5)
+    if next lt 1
+      let next = 1
+    end
+    if next gt 63
+      let next = 63
+    end
+    if phase eq 3 and next eq codes[2]
+      break
+    end
+    let codes[phase] = next
+  end
   let code = codes[phase]
   alter vp5 dc = floor(code/32)*vsup
   alter vp4 dc = (floor(code/16) - 2*floor(code/32))*vsup
@@ -88,7 +113,7 @@ while phase < 2
   let phase_end = phase_end + 55n
   delete all
   stop when time > $&release
-  if phase = 0
+  if phase eq 0
     tran 5p 3u 0 20p
   else
     resume
@@ -105,22 +130,25 @@ while phase < 2
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
   meas tran edge_last when v(xk.xmixi.gp)=half rise=16 td=$&settled
-  if swing_min > 0.1*vsup or swing_max < 0.9*vsup or edge_last > phase_end
+  if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
     echo "error: no full-swing free-running LO at preset $&code"
     quit 1
   end
   let free[phase] = 15/(edge_last - edge_first)
+  let last = phase
   let phase = phase + 1
 end
 
-* preset: the lowest code whose count reads at least 196, so one step above the dead band
-let slope = (free[1] - free[0])/(codes[1] - codes[0])
-let preset = ceil(codes[0] + (196*fref/64 - free[0])/slope)
-if preset < 1
-  let preset = 1
-end
-if preset > 63
-  let preset = 63
+* preset: of the codes run, the lowest count that still reads 195 or more with a count of quantisation
+let preset = 63
+let preset_free = 1e12
+let index = 0
+while index le last
+  if free[index] ge 195.6*fref/64 and free[index] lt preset_free
+    let preset = codes[index]
+    let preset_free = free[index]
+  end
+  let index = index + 1
 end
 let code = preset
 alter vp5 dc = floor(code/32)*vsup
@@ -163,6 +191,7 @@ echo "fref = $&fref" > top_setup.txt
 echo "lo_target = $&lo_target" >> top_setup.txt
 echo "vdd = $&vsup" >> top_setup.txt
 echo "preset = $&preset" >> top_setup.txt
+echo "preset_free = $&preset_free" >> top_setup.txt
 echo "cal_start = $&cal_start" >> top_setup.txt
 echo "cal_stop = $&cal_stop" >> top_setup.txt
 let free_16 = free[0]

@@ -1,0 +1,81 @@
+Kedlo datasheet
+===============
+
+Kedlo is an LO injection-locked at exactly three times a reference, in two pin-selected bands, with a quadrature
+passive mixer, on IHP SG13G2 with 1.2 V sg13_lv devices. Between receive slots the calibration logic measures the
+free-running frequency against the reference with counters and trims it, so the lock only has to pull the LO
+across the residue. Every figure below names the run that made it and whether it comes from the schematic, an
+extracted layout or the model. This is a first cut: no block is drawn yet, so every transistor figure is from
+the schematic with estimated wire loads.
+
+Operation
+---------
+
+The ring is four pseudo-differential current-starved stages with cross-coupled keepers. An NMOS diode takes the
+DAC current, and every half-stage is starved from a PMOS head and an NMOS foot mirrored from it, so the frequency
+follows the current at a fixed ratio. The band bank hangs a cap_cmim on every ring node, and band = 0 grounds their
+bottom plates to halve the frequency. On each rising reference edge the pulse generator closes a transmission gate
+across stage 3 for about an eighth of an LO period. The pulse width comes from a replica starved stage on the same
+current, with its own band load, so it tracks the LO period at every corner.
+
+In an idle slot (cal_en high) kedlo_cal turns injection off and the prescaler on, and counts prescaler edges over
+256 reference cycles. At three times the reference the count is 192. A count below 190 steps the code up, and one
+above 194 steps it down, once a window. When cal_en falls the logic finishes its handshake, turns the prescaler off
+and injection back on, and stops its own clock.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - ref_in
+     - in
+     - reference, 133.3 to 150 MHz (low band) or 266.7 to 300 MHz (high band), CMOS levels
+   * - band
+     - in
+     - 0 selects 400 to 450 MHz, 1 selects 800 to 900 MHz
+   * - code[5:0]
+     - in
+     - tuning code, from kedlo_cal or from pins
+   * - inj_en
+     - in
+     - injection enable, low while calibrating
+   * - div_en
+     - in
+     - prescaler enable, high while calibrating
+   * - div_out
+     - out
+     - LO / 4, to kedlo_cal
+   * - ref_clk
+     - out
+     - buffered reference, to kedlo_cal
+   * - rf_in
+     - in
+     - mixer input, DC at 0 V
+   * - bb_ip, bb_in, bb_qp, bb_qn
+     - out
+     - differential I and Q baseband
+
+kedlo_cal has the ports clk_ref, clk_div, rst_n, cal_en and code_preset[5:0] (loaded after reset), and drives
+code[5:0], inj_en, div_en and count[8:0] (the last window's count, 0 after a time-out).
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Calibration logic
+-----------------
+
+kedlo_cal closes timing in the stock OpenROAD flow at 300 MHz on the reference clock and 350 MHz on the count
+clock, with a 5% derate, at the slow and fast Liberty corners: worst setup slack 0.489 ns (slow), worst hold
+slack 0.116 ns (fast), no routing violation (flow bench, 307 cells after synthesis, 51 flops and one latch).
+The flow's vectorless power estimate with every clock running is 1.37 mW (slow) to 2.10 mW (fast). That is an
+upper bound, because the reference-domain clock is gated and the count clock stopped while the LO is locked.
