@@ -55,14 +55,14 @@ C {devices/lab_pin.sym} -280 -400 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {Switched node capacitors, closed in the low band} -300 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -100 0 0 {name=Cband_s0p
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -300 -130 0 0 {name=l20 sig_type=std_logic lab=s0p}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=l21 sig_type=std_logic lab=plate_s0p}
-T {doubles the node capacitance} -270 -160 0 0 0.15 0.15 {}
+T {halves the node frequency for the low band} -270 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 30 0 0 {name=Mswitch_s0p
 l=0.13u
 w=1u
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} -200 -70 0 0 {name=l26 sig_type=std_logic lab=plate_s0p}
 C {devices/lab_pin.sym} -200 -10 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=Cband_s0n
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }
@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 0 -70 0 0 {name=l34 sig_type=std_logic lab=plate_s0n}
 C {devices/lab_pin.sym} 0 -10 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=Cband_s1p
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 200 -70 0 0 {name=l42 sig_type=std_logic lab=plate_s1p}
 C {devices/lab_pin.sym} 200 -10 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=Cband_s1n
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 400 -70 0 0 {name=l50 sig_type=std_logic lab=plate_s1n}
 C {devices/lab_pin.sym} 400 -10 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=Cband_s2p
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }
@@ -202,8 +202,8 @@ C {devices/lab_pin.sym} 600 -70 0 0 {name=l58 sig_type=std_logic lab=plate_s2p}
 C {devices/lab_pin.sym} 600 -10 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=Cband_s2n
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }
@@ -231,8 +231,8 @@ C {devices/lab_pin.sym} 800 -70 0 0 {name=l66 sig_type=std_logic lab=plate_s2n}
 C {devices/lab_pin.sym} 800 -10 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=Cband_s3p
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }
@@ -260,8 +260,8 @@ C {devices/lab_pin.sym} 1000 -70 0 0 {name=l74 sig_type=std_logic lab=plate_s3p}
 C {devices/lab_pin.sym} 1000 -10 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=Cband_s3n
 model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+w=4.7e-6
+l=4.7e-6
 m=1
 spiceprefix=X
 }

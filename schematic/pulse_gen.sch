@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} -480 -570 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -480 -600 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -700 0 0 {name=Mrefup
 l=0.13u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} -280 -670 0 0 {name=l21 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} -280 -700 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -600 0 0 {name=Mrefdown
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -115,22 +115,8 @@ device="ceramic capacitor"
 lvs_ignore=open}
 C {devices/lab_pin.sym} 200 -680 0 0 {name=l37 sig_type=std_logic lab=ref_clk}
 C {devices/lab_pin.sym} 200 -620 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {Replica starved stage with a ring node load} -500 -450 0 0 0.3 0.3 {}
-T {Its input edge is sharp, unlike a ring stage, so it runs on 0.6 of the ring half current to give T_LO/8} -500 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -250 0 0 {name=Mhead
-l=0.3u
-w=7.2u
-ng=6
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -480 -280 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -520 -250 0 0 {name=l40 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} -480 -220 0 0 {name=l41 sig_type=std_logic lab=head}
-C {devices/lab_pin.sym} -480 -250 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {6 PMOS units} -460 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -350 -150 0 0 {name=Mrepup
+T {Enable gate} 350 -850 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 -700 0 0 {name=Mstartaup
 l=0.13u
 w=2u
 ng=1
@@ -138,72 +124,61 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -330 -180 0 0 {name=l43 sig_type=std_logic lab=head}
-C {devices/lab_pin.sym} -370 -150 0 0 {name=l44 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} -330 -120 0 0 {name=l45 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} -330 -150 0 0 {name=l46 sig_type=std_logic lab=vdd}
-T {ring driver size} -310 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -350 -50 0 0 {name=Mrepdown
+C {devices/lab_pin.sym} 370 -730 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 330 -700 0 0 {name=l40 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 370 -670 0 0 {name=l41 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} 370 -700 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=Mstartbup
 l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -330 -80 0 0 {name=l47 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} -370 -50 0 0 {name=l48 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} -330 -20 0 0 {name=l49 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} -330 -50 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 50 0 0 {name=Mfoot
-l=0.3u
-w=3.6u
-ng=6
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -480 20 0 0 {name=l51 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} -520 50 0 0 {name=l52 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} -480 80 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -480 50 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {6 NMOS units} -460 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -150 0 0 {name=Mloadup
-l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -180 0 0 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 -150 0 0 {name=l56 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} -180 -120 0 0 {name=l57 sig_type=std_logic lab=spare}
-C {devices/lab_pin.sym} -180 -150 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {tap buffer input, as on a ring node} -160 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -50 0 0 {name=Mloaddown
+C {devices/lab_pin.sym} 520 -730 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 -700 0 0 {name=l44 sig_type=std_logic lab=inj_en}
+C {devices/lab_pin.sym} 520 -670 0 0 {name=l45 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} 520 -700 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 -550 0 0 {name=Mstartadown
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -80 0 0 {name=l59 sig_type=std_logic lab=spare}
-C {devices/lab_pin.sym} -220 -50 0 0 {name=l60 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} -180 -20 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 -50 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=Cband
-model=cap_cmim
-w=3.7e-6
-l=3.7e-6
+C {devices/lab_pin.sym} 370 -580 0 0 {name=l47 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} 330 -550 0 0 {name=l48 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 370 -520 0 0 {name=l49 sig_type=std_logic lab=stack}
+C {devices/lab_pin.sym} 370 -550 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {two in series} 390 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -450 0 0 {name=Mstartbdown
+l=0.13u
+w=2u
+ng=1
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -130 0 0 {name=l63 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} 0 -70 0 0 {name=l64 sig_type=std_logic lab=plate}
-T {band bank capacitor} 30 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 30 0 0 {name=Mswitch
+C {devices/lab_pin.sym} 520 -480 0 0 {name=l51 sig_type=std_logic lab=stack}
+C {devices/lab_pin.sym} 480 -450 0 0 {name=l52 sig_type=std_logic lab=inj_en}
+C {devices/lab_pin.sym} 520 -420 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -450 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -700 0 0 {name=Mstartup
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -730 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -700 0 0 {name=l56 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} 720 -670 0 0 {name=l57 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 720 -700 0 0 {name=l58 sig_type=std_logic lab=vdd}
+T {sharp edge into the replica} 740 -760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=Mstartdown
 l=0.13u
 w=1u
 ng=1
@@ -211,28 +186,103 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 0 0 0 {name=l65 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l66 sig_type=std_logic lab=lowband}
-C {devices/lab_pin.sym} 40 60 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 30 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {band bank switch} 60 -30 0 0 0.15 0.15 {}
-C {devices/capa.sym} 150 -100 0 0 {name=Cwire_delayed
+C {devices/lab_pin.sym} 720 -630 0 0 {name=l59 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l60 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} 720 -570 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -600 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {Replica starved stage with a ring node load} -500 -350 0 0 0.3 0.3 {}
+T {Its input edge is sharp, unlike a ring stage, so it runs on 13 of the 16 foot units of a ring half and 0.7 of the bank capacitor} -500 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -150 0 0 {name=Mhead
+l=0.3u
+w=8.4u
+ng=7
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 -180 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -520 -150 0 0 {name=l64 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} -480 -120 0 0 {name=l65 sig_type=std_logic lab=head}
+C {devices/lab_pin.sym} -480 -150 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {starves only the reset edge} -460 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -350 -50 0 0 {name=Mrepup
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -330 -80 0 0 {name=l67 sig_type=std_logic lab=head}
+C {devices/lab_pin.sym} -370 -50 0 0 {name=l68 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} -330 -20 0 0 {name=l69 sig_type=std_logic lab=delayed_b}
+C {devices/lab_pin.sym} -330 -50 0 0 {name=l70 sig_type=std_logic lab=vdd}
+T {ring driver size} -310 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -350 50 0 0 {name=Mrepdown
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -330 20 0 0 {name=l71 sig_type=std_logic lab=delayed_b}
+C {devices/lab_pin.sym} -370 50 0 0 {name=l72 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} -330 80 0 0 {name=l73 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} -330 50 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 150 0 0 {name=Mfoot
+l=0.3u
+w=7.8u
+ng=13
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 120 0 0 {name=l75 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} -520 150 0 0 {name=l76 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} -480 180 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 150 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {13 NMOS units} -460 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cband
+model=cap_cmim
+w=3.9e-6
+l=3.9e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l79 sig_type=std_logic lab=delayed_b}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l80 sig_type=std_logic lab=plate}
+T {0.7 of the ring bank capacitor, for T_LO/8 in the low band} 30 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 130 0 0 {name=Mswitch
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 40 100 0 0 {name=l81 sig_type=std_logic lab=plate}
+C {devices/lab_pin.sym} 0 130 0 0 {name=l82 sig_type=std_logic lab=lowband}
+C {devices/lab_pin.sym} 40 160 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 130 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {band bank switch} 60 70 0 0 0.15 0.15 {}
+C {devices/capa.sym} 150 0 0 0 {name=Cwire_delayed
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 150 -130 0 0 {name=l69 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} 150 -70 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 250 -100 0 0 {name=Cwire_plate
+C {devices/lab_pin.sym} 150 -30 0 0 {name=l85 sig_type=std_logic lab=delayed_b}
+C {devices/lab_pin.sym} 150 30 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 250 0 0 0 {name=Cwire_plate
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 250 -130 0 0 {name=l71 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 250 -70 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=Mbandup
+C {devices/lab_pin.sym} 250 -30 0 0 {name=l87 sig_type=std_logic lab=plate}
+C {devices/lab_pin.sym} 250 30 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -50 0 0 {name=Mbandup
 l=0.13u
 w=1u
 ng=1
@@ -240,11 +290,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -180 0 0 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -150 0 0 {name=l74 sig_type=std_logic lab=band}
-C {devices/lab_pin.sym} 420 -120 0 0 {name=l75 sig_type=std_logic lab=lowband}
-C {devices/lab_pin.sym} 420 -150 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=Mbanddown
+C {devices/lab_pin.sym} 420 -80 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -50 0 0 {name=l90 sig_type=std_logic lab=band}
+C {devices/lab_pin.sym} 420 -20 0 0 {name=l91 sig_type=std_logic lab=lowband}
+C {devices/lab_pin.sym} 420 -50 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=Mbanddown
 l=0.13u
 w=0.5u
 ng=1
@@ -252,101 +302,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -80 0 0 {name=l77 sig_type=std_logic lab=lowband}
-C {devices/lab_pin.sym} 380 -50 0 0 {name=l78 sig_type=std_logic lab=band}
-C {devices/lab_pin.sym} 420 -20 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {Pulse on each rising edge, ref and not delayed ref} -500 250 0 0 0.3 0.3 {}
-T {ref sits next to the output so that the pulse starts on the fast input} -500 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 400 0 0 {name=Mnandaup
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -480 370 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -520 400 0 0 {name=l82 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} -480 430 0 0 {name=l83 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} -480 400 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -350 400 0 0 {name=Mnandbup
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -330 370 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -370 400 0 0 {name=l86 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} -330 430 0 0 {name=l87 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} -330 400 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 400 0 0 {name=Mnandcup
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -180 370 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 400 0 0 {name=l90 sig_type=std_logic lab=inj_en}
-C {devices/lab_pin.sym} -180 430 0 0 {name=l91 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} -180 400 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 550 0 0 {name=Mnandadown
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -480 520 0 0 {name=l93 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} -520 550 0 0 {name=l94 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} -480 580 0 0 {name=l95 sig_type=std_logic lab=stack1}
-C {devices/lab_pin.sym} -480 550 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {stack of three} -460 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -350 650 0 0 {name=Mnandbdown
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -330 620 0 0 {name=l97 sig_type=std_logic lab=stack1}
-C {devices/lab_pin.sym} -370 650 0 0 {name=l98 sig_type=std_logic lab=delayed_b}
-C {devices/lab_pin.sym} -330 680 0 0 {name=l99 sig_type=std_logic lab=stack2}
-C {devices/lab_pin.sym} -330 650 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 750 0 0 {name=Mnandcdown
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -180 720 0 0 {name=l101 sig_type=std_logic lab=stack2}
-C {devices/lab_pin.sym} -220 750 0 0 {name=l102 sig_type=std_logic lab=inj_en}
-C {devices/lab_pin.sym} -180 780 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 750 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {Complementary drivers} 0 350 0 0 0.3 0.3 {}
-T {The pass gate stands in for the extra inverter of the injn path so that both edges line up} 0 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mpassdown
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l105 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l107 sig_type=std_logic lab=pulse_d}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {always on} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 500 0 0 {name=Mpassup
+C {devices/lab_pin.sym} 420 20 0 0 {name=l93 sig_type=std_logic lab=lowband}
+C {devices/lab_pin.sym} 380 50 0 0 {name=l94 sig_type=std_logic lab=band}
+C {devices/lab_pin.sym} 420 80 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -50 0 0 {name=Mdelayedup
 l=0.13u
 w=1u
 ng=1
@@ -354,36 +314,146 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 170 470 0 0 {name=l109 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} 130 500 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 170 530 0 0 {name=l111 sig_type=std_logic lab=pulse_d}
-C {devices/lab_pin.sym} 170 500 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 -80 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -220 -50 0 0 {name=l98 sig_type=std_logic lab=delayed_b}
+C {devices/lab_pin.sym} -180 -20 0 0 {name=l99 sig_type=std_logic lab=delayed}
+C {devices/lab_pin.sym} -180 -50 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {tap buffer size, the ring node load} -160 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 50 0 0 {name=Mdelayeddown
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 20 0 0 {name=l101 sig_type=std_logic lab=delayed}
+C {devices/lab_pin.sym} -220 50 0 0 {name=l102 sig_type=std_logic lab=delayed_b}
+C {devices/lab_pin.sym} -180 80 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 50 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {Pulse from start to delayed} -500 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 450 0 0 {name=Mnoraup
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 420 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -520 450 0 0 {name=l106 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} -480 480 0 0 {name=l107 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} -480 450 0 0 {name=l108 sig_type=std_logic lab=vdd}
+T {two in series} -460 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 550 0 0 {name=Mnorbup
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 520 0 0 {name=l109 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} -520 550 0 0 {name=l110 sig_type=std_logic lab=delayed}
+C {devices/lab_pin.sym} -480 580 0 0 {name=l111 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} -480 550 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -350 700 0 0 {name=Mnoradown
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -330 670 0 0 {name=l113 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} -370 700 0 0 {name=l114 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} -330 730 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -330 700 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 700 0 0 {name=Mnorbdown
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 670 0 0 {name=l117 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} -220 700 0 0 {name=l118 sig_type=std_logic lab=delayed}
+C {devices/lab_pin.sym} -180 730 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 700 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -50 650 0 0 {name=Cwire_pulse
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {devices/lab_pin.sym} -50 620 0 0 {name=l121 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} -50 680 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {Complementary drivers} 100 300 0 0 0.3 0.3 {}
+T {The pass gate stands in for the extra inverter of the injp path so that both edges line up} 100 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 450 0 0 {name=Mbufup
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 420 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 450 0 0 {name=l124 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} 120 480 0 0 {name=l125 sig_type=std_logic lab=pulse_b}
+C {devices/lab_pin.sym} 120 450 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 550 0 0 {name=Mbufdown
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 520 0 0 {name=l127 sig_type=std_logic lab=pulse_b}
+C {devices/lab_pin.sym} 80 550 0 0 {name=l128 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} 120 580 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 550 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=Minjpup
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 420 0 0 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 450 0 0 {name=l114 sig_type=std_logic lab=pulse_d}
-C {devices/lab_pin.sym} 320 480 0 0 {name=l115 sig_type=std_logic lab=injp}
-C {devices/lab_pin.sym} 320 450 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l132 sig_type=std_logic lab=pulse_b}
+C {devices/lab_pin.sym} 320 480 0 0 {name=l133 sig_type=std_logic lab=injp}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l134 sig_type=std_logic lab=vdd}
 T {drives the injection NMOS gate} 340 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=Minjpdown
 l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 520 0 0 {name=l135 sig_type=std_logic lab=injp}
+C {devices/lab_pin.sym} 280 550 0 0 {name=l136 sig_type=std_logic lab=pulse_b}
+C {devices/lab_pin.sym} 320 580 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 550 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 750 0 0 {name=Mpassdown
+l=0.13u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 520 0 0 {name=l117 sig_type=std_logic lab=injp}
-C {devices/lab_pin.sym} 280 550 0 0 {name=l118 sig_type=std_logic lab=pulse_d}
-C {devices/lab_pin.sym} 320 580 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=Mpulseup
+C {devices/lab_pin.sym} 120 720 0 0 {name=l139 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} 80 750 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 780 0 0 {name=l141 sig_type=std_logic lab=pulse_d}
+C {devices/lab_pin.sym} 120 750 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {always on} 140 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 750 0 0 {name=Mpassup
 l=0.13u
 w=2u
 ng=1
@@ -391,60 +461,48 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 670 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l122 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} 20 730 0 0 {name=l123 sig_type=std_logic lab=pulse}
-C {devices/lab_pin.sym} 20 700 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mpulsedown
+C {devices/lab_pin.sym} 270 720 0 0 {name=l143 sig_type=std_logic lab=pulse}
+C {devices/lab_pin.sym} 230 750 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 780 0 0 {name=l145 sig_type=std_logic lab=pulse_d}
+C {devices/lab_pin.sym} 270 750 0 0 {name=l146 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=Minjnup
 l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l125 sig_type=std_logic lab=pulse}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l126 sig_type=std_logic lab=pulse_b}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=Minjnup
-l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 670 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 700 0 0 {name=l130 sig_type=std_logic lab=pulse}
-C {devices/lab_pin.sym} 320 730 0 0 {name=l131 sig_type=std_logic lab=injn}
-C {devices/lab_pin.sym} 320 700 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {drives the injection PMOS gate} 340 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=Minjndown
+C {devices/lab_pin.sym} 420 670 0 0 {name=l147 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l148 sig_type=std_logic lab=pulse_d}
+C {devices/lab_pin.sym} 420 730 0 0 {name=l149 sig_type=std_logic lab=injn}
+C {devices/lab_pin.sym} 420 700 0 0 {name=l150 sig_type=std_logic lab=vdd}
+T {drives the injection PMOS gate} 440 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=Minjndown
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 770 0 0 {name=l133 sig_type=std_logic lab=injn}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l134 sig_type=std_logic lab=pulse}
-C {devices/lab_pin.sym} 320 830 0 0 {name=l135 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 800 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 500 500 0 0 {name=Cwire_injp
+C {devices/lab_pin.sym} 420 770 0 0 {name=l151 sig_type=std_logic lab=injn}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l152 sig_type=std_logic lab=pulse_d}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 500 0 0 {name=Cwire_injp
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 470 0 0 {name=l137 sig_type=std_logic lab=injp}
-C {devices/lab_pin.sym} 500 530 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 500 0 0 {name=Cwire_injn
+C {devices/lab_pin.sym} 600 470 0 0 {name=l155 sig_type=std_logic lab=injp}
+C {devices/lab_pin.sym} 600 530 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 700 500 0 0 {name=Cwire_injn
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 470 0 0 {name=l139 sig_type=std_logic lab=injn}
-C {devices/lab_pin.sym} 600 530 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 470 0 0 {name=l157 sig_type=std_logic lab=injn}
+C {devices/lab_pin.sym} 700 530 0 0 {name=l158 sig_type=std_logic lab=vss}
