@@ -50,9 +50,9 @@ set wr_vecnames
 
 let half = vsup/2
 let lo_target = 3*fref_point
-let free_ns = 45
+let free_ns = 30
 if band_point eq 0
-  let free_ns = 75
+  let free_ns = 50
 end
 
 * free-running runs at codes 16 and 48, then two secant steps toward 3x the reference
@@ -110,12 +110,12 @@ while phase lt 4
   meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
-  meas tran edge_last when v(xk.xmixi.gp)=half rise=16 td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=11 td=$&settled
   if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
     echo "error: no full-swing free-running LO at code $&code"
     quit 1
   end
-  let free[phase] = 15/(edge_last - edge_first)
+  let free[phase] = 10/(edge_last - edge_first)
   let last = phase
   let phase = phase + 1
 end

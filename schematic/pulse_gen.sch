@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 680 -600 0 0 {name=l60 sig_type=std_logic lab=start_b}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -600 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {Replica starved stage with a ring node load} -500 -350 0 0 0.3 0.3 {}
-T {Its input edge is sharp, unlike a ring stage, so it runs on 13 of the 16 foot units of a ring half and 0.7 of the bank capacitor} -500 -320 0 0 0.15 0.15 {}
+T {Its input edge is sharp, unlike a ring stage, so it runs on 11 of the 20 foot units of a ring half and 0.6 of the bank capacitor} -500 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -150 0 0 {name=Mhead
 l=0.3u
 w=8.4u
@@ -232,8 +232,8 @@ C {devices/lab_pin.sym} -330 80 0 0 {name=l73 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -330 50 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 150 0 0 {name=Mfoot
 l=0.3u
-w=7.8u
-ng=13
+w=6.6u
+ng=11
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -242,17 +242,17 @@ C {devices/lab_pin.sym} -480 120 0 0 {name=l75 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -520 150 0 0 {name=l76 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -480 150 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {13 NMOS units} -460 90 0 0 0.15 0.15 {}
+T {11 NMOS units} -460 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cband
 model=cap_cmim
-w=3.9e-6
-l=3.9e-6
+w=3.6e-6
+l=3.6e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l79 sig_type=std_logic lab=delayed_b}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l80 sig_type=std_logic lab=plate}
-T {0.7 of the ring bank capacitor, for T_LO/8 in the low band} 30 -60 0 0 0.15 0.15 {}
+T {0.6 of the ring bank capacitor, for T_LO/8 in the low band} 30 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 130 0 0 {name=Mswitch
 l=0.13u
 w=1u

@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} -430 -500 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {driver, well above the foot current at ss} -410 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=Mkeepup0p
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -146,10 +146,10 @@ C {devices/lab_pin.sym} -280 -630 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -320 -600 0 0 {name=l43 sig_type=std_logic lab=s0n}
 C {devices/lab_pin.sym} -280 -570 0 0 {name=l44 sig_type=std_logic lab=s0p}
 C {devices/lab_pin.sym} -280 -600 0 0 {name=l45 sig_type=std_logic lab=vdd}
-T {keeper, a third of the driver, kills the common-mode latch} -260 -660 0 0 0.15 0.15 {}
+T {keeper at half the driver, weaker ones let the ring latch in common mode at ss} -260 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=Mkeepdown0p
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -161,8 +161,8 @@ C {devices/lab_pin.sym} -280 -470 0 0 {name=l48 sig_type=std_logic lab=foot0p}
 C {devices/lab_pin.sym} -280 -500 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -400 0 0 {name=Mfoot0p
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} -580 -430 0 0 {name=l50 sig_type=std_logic lab=foot0p}
 C {devices/lab_pin.sym} -620 -400 0 0 {name=l51 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -580 -370 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -580 -400 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {16 NMOS units, 3.2 x I_ictl} -560 -460 0 0 0.15 0.15 {}
+T {20 NMOS units, 4 x I_ictl} -560 -460 0 0 0.15 0.15 {}
 C {devices/capa.sym} -150 -550 0 0 {name=Cwire0p
 m=1
 value=2f
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} -430 30 0 0 {name=l62 sig_type=std_logic lab=foot0n}
 C {devices/lab_pin.sym} -430 0 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=Mkeepup0n
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} -280 -70 0 0 {name=l66 sig_type=std_logic lab=s0n}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=Mkeepdown0n
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -231,8 +231,8 @@ C {devices/lab_pin.sym} -280 30 0 0 {name=l70 sig_type=std_logic lab=foot0n}
 C {devices/lab_pin.sym} -280 0 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 100 0 0 {name=Mfoot0n
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 570 -470 0 0 {name=l84 sig_type=std_logic lab=foot1p}
 C {devices/lab_pin.sym} 570 -500 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=Mkeepup1p
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 720 -570 0 0 {name=l88 sig_type=std_logic lab=s1p}
 C {devices/lab_pin.sym} 720 -600 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -500 0 0 {name=Mkeepdown1p
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -300,8 +300,8 @@ C {devices/lab_pin.sym} 720 -470 0 0 {name=l92 sig_type=std_logic lab=foot1p}
 C {devices/lab_pin.sym} 720 -500 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=Mfoot1p
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 570 30 0 0 {name=l106 sig_type=std_logic lab=foot1n}
 C {devices/lab_pin.sym} 570 0 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=Mkeepup1n
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 720 -70 0 0 {name=l110 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=Mkeepdown1n
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -369,8 +369,8 @@ C {devices/lab_pin.sym} 720 30 0 0 {name=l114 sig_type=std_logic lab=foot1n}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mfoot1n
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -414,7 +414,7 @@ C {devices/lab_pin.sym} 1570 -470 0 0 {name=l128 sig_type=std_logic lab=foot2p}
 C {devices/lab_pin.sym} 1570 -500 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=Mkeepup2p
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 1720 -570 0 0 {name=l132 sig_type=std_logic lab=s2p}
 C {devices/lab_pin.sym} 1720 -600 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=Mkeepdown2p
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -438,8 +438,8 @@ C {devices/lab_pin.sym} 1720 -470 0 0 {name=l136 sig_type=std_logic lab=foot2p}
 C {devices/lab_pin.sym} 1720 -500 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=Mfoot2p
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} 1570 30 0 0 {name=l150 sig_type=std_logic lab=foot2n}
 C {devices/lab_pin.sym} 1570 0 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=Mkeepup2n
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 1720 -70 0 0 {name=l154 sig_type=std_logic lab=s2n}
 C {devices/lab_pin.sym} 1720 -100 0 0 {name=l155 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=Mkeepdown2n
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -507,8 +507,8 @@ C {devices/lab_pin.sym} 1720 30 0 0 {name=l158 sig_type=std_logic lab=foot2n}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=Mfoot2n
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -552,7 +552,7 @@ C {devices/lab_pin.sym} 2570 -470 0 0 {name=l172 sig_type=std_logic lab=foot3p}
 C {devices/lab_pin.sym} 2570 -500 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -600 0 0 {name=Mkeepup3p
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -564,7 +564,7 @@ C {devices/lab_pin.sym} 2720 -570 0 0 {name=l176 sig_type=std_logic lab=s3p}
 C {devices/lab_pin.sym} 2720 -600 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -500 0 0 {name=Mkeepdown3p
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -576,8 +576,8 @@ C {devices/lab_pin.sym} 2720 -470 0 0 {name=l180 sig_type=std_logic lab=foot3p}
 C {devices/lab_pin.sym} 2720 -500 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=Mfoot3p
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -621,7 +621,7 @@ C {devices/lab_pin.sym} 2570 30 0 0 {name=l194 sig_type=std_logic lab=foot3n}
 C {devices/lab_pin.sym} 2570 0 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=Mkeepup3n
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -633,7 +633,7 @@ C {devices/lab_pin.sym} 2720 -70 0 0 {name=l198 sig_type=std_logic lab=s3n}
 C {devices/lab_pin.sym} 2720 -100 0 0 {name=l199 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=Mkeepdown3n
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -645,8 +645,8 @@ C {devices/lab_pin.sym} 2720 30 0 0 {name=l202 sig_type=std_logic lab=foot3n}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l203 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=Mfoot3n
 l=0.3u
-w=9.6u
-ng=16
+w=12u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

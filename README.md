@@ -27,7 +27,26 @@ RESULTS_TABLE
 
 ## Fixed-code spread
 
-SPREAD_TABLE
+The free-running frequency at fixed codes, in MHz, from `make spread` at commit d22e61e (schematic with
+estimated wire loads, nominal devices, no mismatch). The spread at a fixed code over the four corners is the
+main risk of the design (design review DR1).
+
+| corner | low 2 | low 32 | low 61 | high 2 | high 32 | high 61 |
+|---|---|---|---|---|---|---|
+| tt | 369.1 | 494.3 | 598.9 | 761.5 | 1016.9 | 1221.2 |
+| ss_hot | 331.8 | 418.3 | 477.0 | 725.5 | 904.1 | 1023.1 |
+| ss_cold | 326.0 | 418.2 | 482.3 | 720.1 | 913.9 | 1046.7 |
+| ff_cold | 395.7 | 541.7 | 676.0 | 750.5 | 1038.0 | 1299.0 |
+
+| band | spread at code 32 (max/min over corners) | ratio f(61)/f(2), worst corner |
+|---|---|---|
+| low | 1.295 | 1.438 |
+| high | 1.148 | 1.410 |
+
+Codes 2 and 61 bracket both bands at every corner on nominal devices. The tuning ratio f(61)/f(2) of 1.41 to
+1.44 at the worst corner is below the 1.65 that the plan budgeted, and the low band's spread of 1.30 at code 32
+is close to its 1.38 budget, so the margin for mismatch and extraction is small in the low band at ff_cold
+(code 2 at 395.7 MHz against 400 MHz).
 
 ## Using it
 
