@@ -9,11 +9,15 @@ LEAVES := bias dac ring band_bank pulse_gen prescaler mixer
 NETLISTS := $(LEAVES:%=build/spice/%.spice) $(LEAVES:%=build/lvs/%.spice)
 RTL := rtl/kedlo_cal.sv
 
-.PHONY: all netlists rtl lo check test signoff spread clean
+.PHONY: all netlists schematics rtl lo check test signoff spread clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
+
+# the leaf schematics are written by their scripts and committed
+schematics:
+	cd tools/schematic && for leaf in $(LEAVES); do $(PYTHON) $$leaf.py ../../schematic/$$leaf.sch; done
 
 # xschem exits without a netlist when HOME lacks .xschem
 build/spice/%.spice: schematic/%.sch

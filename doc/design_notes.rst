@@ -48,17 +48,43 @@ Failed operating point drops the .ic
    measurement asks for full-swing crossings before its window.
 
 Headroom at the slow corners
-   At ss and 1.08 V the stack of head, driver and foot runs out of headroom, and the frequency stops following
-   the current. Code 61 reaches 716 MHz (high band) and 336 MHz (low band) at ss_hot with the nominal DAC
-   current, where the rows need 900 and 450 MHz. Wider starving devices gave 13% more at ss_hot but pushed
-   code 2 at ff_cold above 800 MHz. This is open, see the pending list.
+   At ss and 1.08 V the stack of PMOS head, driver, NMOS driver and NMOS foot ran out of headroom, and the
+   frequency stopped following the current. Code 61 reached 716 MHz (high band) and 336 MHz (low band) at
+   ss_hot with the nominal DAC current, where the rows need 900 and 450 MHz, and f(61)/f(2) was 1.23. Wider
+   starving devices gave 13% more at ss_hot but pushed code 2 at ff_cold above 800 MHz. The ring is now
+   starved from the NMOS foot alone (20 units, four times the ictl current), with drivers widened to 3/2 um.
+   In scratch runs with an ideal unit current code 61 at ss_hot reaches 981 and 485 MHz.
+
+Common-mode latch without the head
+   Once the head was gone, the unstarved pull-up overpowered the 0.5 um keeper NMOS, and a static state with
+   p = n near 1.0 V held at ss_hot (code 0, low band) and ss_cold (code 63, low band). Keepers at half the
+   driver width (1.5/1 um) leave that state at every corner tried, started from .ic p = n with a small kick.
+
+Low band too high at ff_cold
+   With the foot-starved ring, code 2 in the low band ran at 426 MHz at ff_cold. The band capacitor went from
+   4.1 to 4.7 um square.
 
 Pulse generator
 ---------------
 
 Runt injection pulse
-   One replica stage on a whole ring half's current gave an 86 ps delay, and injp peaked at 0.38 V. One stage
-   at half the current gives a pulse near T_LO/8.
+   One replica stage on a whole ring half's current gave an 86 ps delay, and injp peaked at 0.38 V. Later, a
+   NAND of the reference, the slow replica ramp and inj_en gave a pulse that peaked at 0.74 V, because the
+   pull-down weakened while the pulse was still falling, and at a 2% offset the LO did not pull at all
+   (901.7 MHz against 884.5 MHz). The replica output is now squared up by a tap-size inverter, inj_en gates
+   the reference ahead of the replica, and the pulse is a NOR of the gated reference and the squared-up
+   delay. injp and injn are full swing in both bands.
+
+Pulse too wide after the ring change
+   The foot-starved ring reaches 900 MHz on 22% less current, and the replica's delay follows the current, so
+   the pulse grew to 221 ps against T/8 = 142 ps. The replica now has the ring's driver sizes and 11 foot
+   units against a ring half's 20, and its band capacitor is 0.6 of the ring bank's. The pulse is about
+   1.1 T/8 in both bands. At 0.92 T/8 the high band failed a 2.5% offset once the keepers were strengthened.
+
+Lock range at the slow corners
+   In the whole-IP run of the stacked ring (the CI run at commit d22e61e, cut short), the LO locked at every
+   point at tt and held 2% there, but lost lock at 900 MHz at ss_hot (949 ppm) and ss_cold (3117 ppm), and
+   held 2% only at point 1 of the slow corners. The injection strength at the slow corners is open.
 
 Mixer and prescaler
 -------------------
