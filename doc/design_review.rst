@@ -99,9 +99,10 @@ the run that covers each case; where that run does not exist yet it says so.
      - With the wire crossing the ring is one loop of eight inverters with a DC state (stages 0 and 2 high,
        1 and 3 low). Unstarved keepers could hold it at code 63, where no gated bench looks.
      - major
-     - Keepers are starved from the same head and foot as the drivers, so their ratio is the same at every
-       code. The ring_start row runs at codes 0 and 63 in both bands at every corner.
-     - ring_start. A start from the latched state is a scratch run so far, listed in signoff/pending.
+     - Keepers are half the driver width and starved from the same foot as the drivers, so their ratio is
+       the same at every code. The start-up rows run at codes 0 and 63 in both bands at every corner.
+     - ring_start (0.1 us supply ramp, noise kick only) and ring_latch_escape (from the latched state with
+       the supply up).
    * - R2
      - Gating the reference clock with cal_en alone freezes the logic when a slot ends inside a window, and a
        reset with cal_en low never loads code_preset.

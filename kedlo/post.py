@@ -56,10 +56,14 @@ def node(waves, name):
     return vector(waves, f"v({name})", name)
 
 
+def load_run(folder, stem):
+    """The settings and waveforms that a deck wrote as STEM_setup.txt and STEM.dat."""
+    return read_setup(folder / f"{stem}_setup.txt"), measure.read_wrdata(folder / f"{stem}.dat")
+
+
 def locked_figures(folder):
     """Frequency error, I/Q error, conversion gain and power of a locked run."""
-    setup = read_setup(folder / "lock_setup.txt")
-    waves = measure.read_wrdata(folder / "lock.dat")
+    setup, waves = load_run(folder, "lock")
     time = waves["time"]
     vdd = setting(setup, "vdd")
     target = setting(setup, "lo_target")
@@ -136,8 +140,7 @@ def bus_value(waves, prefix, width, at, vdd):
 
 def post_top(folder):
     """Code step and count of the counter window, then the locked frequency error."""
-    setup = read_setup(folder / "top_setup.txt")
-    waves = measure.read_wrdata(folder / "top.dat")
+    setup, waves = load_run(folder, "top")
     time = waves["time"]
     vdd = setting(setup, "vdd")
     fref = setting(setup, "fref")
