@@ -37,6 +37,12 @@ let level = 0.5*vdd
 let top = 0.9*vdd
 let bottom = 0.1*vdd
 
+* code 32 only for the spread table; a continue here also skips the codes after it
+set codes = ( 2 61 )
+if spread eq 1
+  set codes = ( 2 32 61 )
+end
+
 foreach band 0 1
   if $band eq 0
     alter vband dc=0
@@ -49,10 +55,7 @@ foreach band 0 1
     set stop = 17n
     let cycles = 5
   end
-  foreach code 2 32 61
-    if $code eq 32 and spread eq 0
-      continue
-    end
+  foreach code $codes
     let bits = $code
     let weight = 32
     foreach pin vcode5 vcode4 vcode3 vcode2 vcode1 vcode0

@@ -27,26 +27,27 @@ RESULTS_TABLE
 
 ## Fixed-code spread
 
-The free-running frequency at fixed codes, in MHz, from `make spread` at commit d22e61e (schematic with
-estimated wire loads, nominal devices, no mismatch). The spread at a fixed code over the four corners is the
+The free-running frequency at fixed codes, in MHz, from `make spread` on the schematic with estimated wire loads
+(nominal devices, no mismatch), run at commit ad86820. The spread at a fixed code over the four corners is the
 main risk of the design (design review DR1).
 
 | corner | low 2 | low 32 | low 61 | high 2 | high 32 | high 61 |
 |---|---|---|---|---|---|---|
-| tt | 369.1 | 494.3 | 598.9 | 761.5 | 1016.9 | 1221.2 |
-| ss_hot | 331.8 | 418.3 | 477.0 | 725.5 | 904.1 | 1023.1 |
-| ss_cold | 326.0 | 418.2 | 482.3 | 720.1 | 913.9 | 1046.7 |
-| ff_cold | 395.7 | 541.7 | 676.0 | 750.5 | 1038.0 | 1299.0 |
+| tt | 370.7 | 500.8 | 608.0 | 704.7 | 958.4 | 1159.8 |
+| ss_hot | 341.3 | 426.7 | 479.9 | 694.4 | 863.4 | 966.8 |
+| ss_cold | 340.0 | 432.8 | 491.7 | 698.3 | 884.9 | 1001.3 |
+| ff_cold | 395.5 | 536.1 | 672.0 | 694.0 | 948.3 | 1200.0 |
 
 | band | spread at code 32 (max/min over corners) | ratio f(61)/f(2), worst corner |
 |---|---|---|
-| low | 1.295 | 1.438 |
-| high | 1.148 | 1.410 |
+| low | 1.256 | 1.406 |
+| high | 1.110 | 1.392 |
 
-Codes 2 and 61 bracket both bands at every corner on nominal devices. The tuning ratio f(61)/f(2) of 1.41 to
-1.44 at the worst corner is below the 1.65 that the plan budgeted, and the low band's spread of 1.30 at code 32
-is close to its 1.38 budget, so the margin for mismatch and extraction is small in the low band at ff_cold
-(code 2 at 395.7 MHz against 400 MHz).
+Codes 2 and 61 bracket both bands at every corner on nominal devices, and the spread at code 32 is inside the
+plan's budget (1.38 low band, 1.30 high band). The tuning ratio f(61)/f(2) of 1.39 to 1.41 at the worst corner
+is below the 1.65 that the plan assumed, so the margin for mismatch and extraction is small where a code sits
+next to a band edge. The tightest are code 2 in the low band at ff_cold (395.5 MHz against 400 MHz) and code 61
+in the low band at ss_hot (479.9 MHz against 450 MHz).
 
 ## Using it
 
