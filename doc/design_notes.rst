@@ -114,6 +114,31 @@ Simulation time
    whole IP, reltol 1e-3 instead of 1e-4 ran 1.75 times faster and moved the frequency by 0.09%, and KLU gave
    another 1.3 times with identical results. The signoff settings now use gear, reltol 1e-3 and KLU.
 
+Code 61 skipped in the tuning deck
+   A continue inside the code loop, meant to skip code 32 unless the spread table asks for it, also skipped
+   code 61, so the CI run at commit ad86820 had no code-61 figure and its two rows read as not measured. The
+   code list is now a control variable.
+
+Frequency spread over mismatch
+   With 20 mismatch samples the fixed-code frequency at ff_cold varies from 353 to 440 MHz at code 2 in the
+   low band (sigma about 6%), against 395.5 MHz on nominal devices. The ring's mirror and foot devices are at
+   L = 0.3 um, and the scatter is larger than the DAC's 0.7% per unit, so the mirror is the first suspect; that
+   has not been confirmed by a run yet. low_band_code2 is open with its figure.
+
+Lock range at the slow corners, foot-starved ring
+   In the CI run at commit ad86820 every point locked at every corner with the code nearest three times the
+   reference (worst 56.7 ppm, ss_hot at 900 MHz), and 2% offsets held at tt and ff_cold. At ss_hot and ss_cold
+   only point 1 held 2%, and the main function lost lock from the 1.7 to 1.9% residue that one step above the
+   dead band leaves. The injection gate and pulse are the same at every corner while the ring's drive falls
+   at 1.08 V, so the next attempt is a stronger gate or a wider pulse at the slow corners only. A 2/4 um gate
+   locked at tt in a scratch run but pulled the free-running frequency down by 10%.
+
+Top bench time-out
+   In the CI run at commit ad86820 the top runs at tt and ff_cold were stopped by signoff's 30-minute limit,
+   with eight decks sharing eight cores; the slow-corner runs, whose LO is slower, finished. The top bench
+   now has 90 minutes. A shorter top deck (fewer free-running phases, or a coarser step in the counter
+   window) would bring the CI time back toward its 45-minute aim.
+
 Calibration logic
 -----------------
 

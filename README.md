@@ -23,7 +23,46 @@ through buffers.
 
 ## Results
 
-RESULTS_TABLE
+All transistor figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet.
+"CI run" is the whole `.ci/run` on a clean clone at commit ad86820. The
+tuning rows come from `signoff sim signoff/kedlo.toml tuning --corner ss_hot,ff_cold` with 20 mismatch samples
+at commit 2aa4fa0, because the CI run's tuning deck skipped code 61 (see doc/design_notes.rst).
+
+| row | limit | worst figure | where | source | run |
+|---|---|---|---|---|---|
+| lo_frequency_error | ≤ 100 ppm | 56.7 ppm | ss_hot, point 4 | schematic | CI run |
+| lo_iq_phase_error | ≤ 3° | 0.82° | tt, point 1 | schematic | CI run |
+| lock_range_2pct | ≤ 100 ppm | 21300 ppm (met at tt and ff_cold, 3.5 ppm worst there) | ss_hot, point 4 | schematic | CI run, pending |
+| lock_range_3pct (stretch) | ≤ 100 ppm | 31800 ppm (met at ff_cold) | ss_hot, point 4 | schematic | CI run |
+| low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold | schematic, 20 samples | tuning run, pending |
+| low_band_code61 | ≥ 450 MHz | 459.7 MHz | ss_hot | schematic, 20 samples | tuning run |
+| high_band_code2 | ≤ 800 MHz | 773.7 MHz | ff_cold | schematic, 20 samples | tuning run |
+| high_band_code61 | ≥ 900 MHz | 926.9 MHz | ss_hot | schematic, 20 samples | tuning run |
+| dac_step | ≤ 1.5% | 1.30% | ss_hot and ff_cold, 20 samples | schematic | CI run |
+| conversion_gain | ≥ −6 dB | +1.70 dB | ss_hot, point 2 | schematic | CI run |
+| power | ≤ 1.0 mW | 0.873 mW | tt, point 4 | schematic | CI run |
+| main_function_typical | ≤ 100 ppm | MAIN_TT | tt | schematic, kedlo_cal in Icarus | CI run |
+| main_function | ≤ 100 ppm | 18840 ppm (met at TOP_MET) | ss_cold | schematic, kedlo_cal in Icarus | CI run, pending |
+| bias_startup | ≤ 5 us | 0.94 us | ss_hot, 0.1 us ramp | schematic | CI run |
+| calibration_settling | ≤ 7.2 us | not built | | model | pending |
+| model_agreement | ≤ 2% | not built | | model | pending |
+| temperature_ramp_lock (stretch) | 0 slots | not built | | model | |
+| logic_bench | 0 failures | 0 | | RTL in Icarus | CI run |
+| logic_reset | 0 unknown | 0 | | RTL in Icarus | CI run |
+| flow_route | 0 | 0 | slow and fast Liberty | routed netlist | CI run |
+| flow_setup | ≥ 0 ns | 0.489 ns | slow | routed netlist, 5% derate | CI run |
+| flow_hold | ≥ 0 ns | 0.116 ns | fast | routed netlist, 5% derate | CI run |
+| ring_start (own) | ≤ 3000 ns | 305.5 ns | ss_cold, low band, code 0 | schematic | CI run |
+| ring_latch_escape (own) | ≤ 3000 ns | 8.6 ns | ss_hot, low band, code 63 | schematic | CI run |
+| top_code_step (own) | −1 | CODE_STEP | tt | schematic, kedlo_cal in Icarus | CI run |
+| top_count_agreement (own) | ≤ 1 count | COUNT_ERROR | tt | schematic, kedlo_cal in Icarus | CI run |
+
+At the slow corners the window also stepped the code down by exactly one, with the count within 0.31 counts of
+the one expected from the free-running frequency, but the LO did not lock from the residue that was left.
+
+CI wall time: 79 minutes for `.ci/run` at commit ad86820 on 8 cores, in which the top runs at tt and ff_cold hit
+signoff's 30-minute limit. The top bench now has 90 minutes, so the next run will take longer, and the
+plan's 45-minute aim is not met.
 
 ## Fixed-code spread
 
