@@ -70,16 +70,14 @@ Performance
 -----------
 
 The results table at the head of the README gives every row of the specification with its limit, worst figure,
-corner and the run that made it. In short, at the typical corner the LO locks at all four band-edge points within
+corner and the run that made it. In short, with the code set at pins, at the typical corner the LO locks at all four band-edge points within
 2.4 ppm and holds a 2% reference offset, the I/Q error is below 1 degree (2.2 degrees with a 2% offset), the
 conversion gain is +2.1 to +2.3 dB and the power at 900 MHz is 0.87 mW. The lock range at the slow corners and
 the low band's lower edge at ff_cold over mismatch are not met yet.
 
-.. image:: top_tt.png
-
-The plot shows the main function at tt from the CI run: free-running runs at several codes set up the test, one
-counter window moves the code down by one, and the LO then locks at three times the 283.33 MHz reference. It is
-drawn by ``python3 -m kedlo.plots`` from that run's top.dat.
+The main function (one counter window, then lock) has run to the end only at ss_hot and ss_cold so far, where
+the window stepped the code down by one with the count within 0.31 counts of the free-running frequency but the
+LO did not lock from the residue. The tt run has not finished inside signoff's time limit yet.
 
 Calibration logic
 -----------------

@@ -135,8 +135,9 @@ Lock range at the slow corners, foot-starved ring
 
 Top bench time-out
    In the CI run at commit ad86820 the top runs at tt and ff_cold were stopped by signoff's 30-minute limit,
-   with eight decks sharing eight cores; the slow-corner runs, whose LO is slower, finished. The top bench
-   now has 90 minutes. A shorter top deck (fewer free-running phases, or a coarser step in the counter
+   with eight decks sharing eight cores; the slow-corner runs finished. A lone run at tt, started before the
+   limit was raised, also stopped at 30 minutes (29.8 minutes of CPU, in the last 0.4 us of the locked
+   phase), so the deck needs a little over 30 minutes of CPU at tt. The top bench now has 90 minutes. A shorter top deck (fewer free-running phases, or a coarser step in the counter
    window) would bring the CI time back toward its 45-minute aim.
 
 Calibration logic

@@ -41,8 +41,8 @@ at commit 2aa4fa0, because the CI run's tuning deck skipped code 61 (see doc/des
 | dac_step | ≤ 1.5% | 1.30% | ss_hot and ff_cold, 20 samples | schematic | CI run |
 | conversion_gain | ≥ −6 dB | +1.70 dB | ss_hot, point 2 | schematic | CI run |
 | power | ≤ 1.0 mW | 0.873 mW | tt, point 4 | schematic | CI run |
-| main_function_typical | ≤ 100 ppm | MAIN_TT | tt | schematic, kedlo_cal in Icarus | CI run |
-| main_function | ≤ 100 ppm | 18840 ppm (met at TOP_MET) | ss_cold | schematic, kedlo_cal in Icarus | CI run, pending |
+| main_function_typical | ≤ 100 ppm | not measured: the tt top run hit the 30-minute limit in the CI run and again in a lone run | tt | schematic, kedlo_cal in Icarus | pending |
+| main_function | ≤ 100 ppm | 18840 ppm (ss_hot 17330 ppm; ff_cold not measured, time-out) | ss_cold | schematic, kedlo_cal in Icarus | CI run, pending |
 | bias_startup | ≤ 5 us | 0.94 us | ss_hot, 0.1 us ramp | schematic | CI run |
 | calibration_settling | ≤ 7.2 us | not built | | model | pending |
 | model_agreement | ≤ 2% | not built | | model | pending |
@@ -54,8 +54,8 @@ at commit 2aa4fa0, because the CI run's tuning deck skipped code 61 (see doc/des
 | flow_hold | ≥ 0 ns | 0.116 ns | fast | routed netlist, 5% derate | CI run |
 | ring_start (own) | ≤ 3000 ns | 305.5 ns | ss_cold, low band, code 0 | schematic | CI run |
 | ring_latch_escape (own) | ≤ 3000 ns | 8.6 ns | ss_hot, low band, code 63 | schematic | CI run |
-| top_code_step (own) | −1 | CODE_STEP | tt | schematic, kedlo_cal in Icarus | CI run |
-| top_count_agreement (own) | ≤ 1 count | COUNT_ERROR | tt | schematic, kedlo_cal in Icarus | CI run |
+| top_code_step (own) | −1 | not measured at tt (time-out); −1 at ss_hot and ss_cold | tt | schematic, kedlo_cal in Icarus | CI run, pending |
+| top_count_agreement (own) | ≤ 1 count | not measured at tt (time-out); 0.31 counts at ss_cold | tt | schematic, kedlo_cal in Icarus | CI run, pending |
 
 At the slow corners the window also stepped the code down by exactly one, with the count within 0.31 counts of
 the one expected from the free-running frequency, but the LO did not lock from the residue that was left.
