@@ -12,10 +12,10 @@ Operation
 ---------
 
 The ring is four pseudo-differential current-starved stages with cross-coupled keepers. An NMOS diode takes the
-DAC current, and every half-stage is starved from a PMOS head and an NMOS foot mirrored from it, so the frequency
-follows the current at a fixed ratio. The band bank hangs a cap_cmim on every ring node, and band = 0 grounds their
+DAC current, and every half-stage is starved by an NMOS foot mirrored from it (the pull-ups are not starved), so the
+frequency follows the current. The band bank hangs a cap_cmim on every ring node, and band = 0 grounds their
 bottom plates to halve the frequency. On each rising reference edge the pulse generator closes a transmission gate
-across stage 3 for about an eighth of an LO period. The pulse width comes from a replica starved stage on the same
+across stage 3 for about a quarter of an LO period. The pulse width comes from a replica starved stage on the same
 current, with its own band load, so it tracks the LO period at every corner.
 
 In an idle slot (cal_en high) kedlo_cal turns injection off and the prescaler on, and counts prescaler edges over

@@ -129,16 +129,49 @@ Lock range at the slow corners, foot-starved ring
    In the CI run at commit ad86820 every point locked at every corner with the code nearest three times the
    reference (worst 56.7 ppm, ss_hot at 900 MHz), and 2% offsets held at tt and ff_cold. At ss_hot and ss_cold
    only point 1 held 2%, and the main function lost lock from the 1.7 to 1.9% residue that one step above the
-   dead band leaves. The injection gate and pulse are the same at every corner while the ring's drive falls
-   at 1.08 V, so the next attempt is a stronger gate or a wider pulse at the slow corners only. A 2/4 um gate
-   locked at tt in a scratch run but pulled the free-running frequency down by 10%.
+   dead band leaves. The injection gate and pulse were the same at every corner, while at 1.08 V the gate's
+   conductance near mid-rail falls faster than the ring's drive.
+
+   Attempts, each a `signoff sim signoff/kedlo.toml lockrange` run on a copy of commit 1d6a4de with one change,
+   on the schematic without mismatch. Figures are the locked frequency error (at most 100 ppm):
+
+   ==================================================  ============================  ===============================
+   change                                              ss_hot, point 4               ss_cold
+   ==================================================  ============================  ===============================
+   none (CI run at commit 1d6a4de)                     -2%: 21267 ppm                ±2%: lost at points 2 to 4
+   gate 2/4 um, dummies alike                          -2%: 21257 ppm                point 4, -2%: 20569 ppm
+   gate 1.5/3 um, replica on 9 foot units              -2%: 21539 ppm                point 4, -2%: 19604 ppm
+   replica on 7 foot units (7/11 of the current)       -2%: 2114, +2%: 103 ppm       point 4, -2%: 3.2 ppm
+   replica on 6 foot units                             -2%: 5.4, +2%: 27.5 ppm       +2%, points 2, 4: 4378, 4395
+   replica on 5 foot units                             -2%: 2.9, +2%: 16.8 ppm       +2%, points 2, 4: 5775, 4300
+   replica on 4 foot units                             not run                       +2%, points 2, 4: 17289, 9301
+   replica on 3 foot units                             not run                       +2%, points 2, 4: 27828, 23809
+   replica on 5 units, gate 1.5/3 um, dummies alike    not run                       +2%, points 2, 4: 10.1, 7.4
+   ==================================================  ============================  ===============================
+
+   A stronger gate alone did not help; the pulse width did, up to a point. With 7 units the 900 MHz point at
+   ss_hot pulled in and then slipped after about 280 ns. At ss_cold +2% no width alone locked: 5 and 6 units
+   slipped at 4300 to 5800 ppm, 4 and 3 units did worse, and 5 units kept the larger margin at ss_hot. Five
+   units with a 1.5/3 um gate locked at ss_cold +2%, but the larger gate and its dummies load every ring
+   node, and a tuning run at ss_hot put code 61 of the high band at 930.4 MHz against 966.8 MHz, which uses up
+   the margin of high_band_code61 over mismatch (926.9 MHz worst at 20 samples). That combination needs the
+   DAC recentred and is the next attempt.
+
+   The replica now runs on 5 foot units, and the pulse is 304 ps at 900 MHz at tt, 0.27 of an LO period (a
+   run of the lock deck at tt, point 4, that saved injp). In `signoff sim lock lockrange` on these netlists,
+   lock_range_2pct fails only at ss_cold +2% (points 1, 2 and 4, worst 5775 ppm), lock_range_3pct is met
+   at tt and ff_cold, and the I/Q error rose from 0.82 to 1.49 degrees worst (ss_cold, point 3), still
+   inside 3 degrees. `signoff sim top` at each corner then locked from the residue that the counter window
+   leaves, at ss_hot and ss_cold as well (0.41 and 2.61 ppm), so main_function is met.
 
 Top bench time-out
    In the CI run at commit ad86820 the top runs at tt and ff_cold were stopped by signoff's 30-minute limit,
    with eight decks sharing eight cores; the slow-corner runs finished. A lone run at tt, started before the
    limit was raised, also stopped at 30 minutes (29.8 minutes of CPU, in the last 0.4 us of the locked
-   phase), so the deck needs a little over 30 minutes of CPU at tt. The top bench now has 90 minutes. A shorter top deck (fewer free-running phases, or a coarser step in the counter
-   window) would bring the CI time back toward its 45-minute aim.
+   phase), so the deck needs a little over 30 minutes of CPU at tt. The top bench now has 90 minutes, and in
+   the CI run at commit 1d6a4de (91 minutes in all) every top run finished. A shorter top deck (fewer
+   free-running phases, or a coarser step in the counter window) would bring the CI time back toward its
+   45-minute aim.
 
 Calibration logic
 -----------------

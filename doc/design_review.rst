@@ -36,7 +36,9 @@ the run that covers each case; where that run does not exist yet it says so.
      - A gate-delay pulse does not track the calibrated LO period. It gives 1.5% lock range at ff_cold and 18%
        of the period at ss_hot.
      - major
-     - The pulse width comes from a replica starved stage on the DAC current with its own band load.
+     - The pulse width comes from a replica starved stage on the DAC current with its own band load. The plan's
+       T_LO/8 did not hold 2% at the slow corners; the replica runs on 5 foot units for about 0.27 T_LO
+       (Design notes, "Lock range at the slow corners, foot-starved ring").
      - lock_range_2pct at the four band-edge points and every corner.
    * - DR4
      - An NMOS injection switch near mid-rail has almost no overdrive at ss_cold.

@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 680 -600 0 0 {name=l60 sig_type=std_logic lab=start_b}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -600 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {Replica starved stage with a ring node load} -500 -350 0 0 0.3 0.3 {}
-T {Its input edge is sharp, unlike a ring stage, so it runs on 11 of the 20 foot units of a ring half and 0.6 of the bank capacitor} -500 -320 0 0 0.15 0.15 {}
+T {It runs on 5 of the 20 foot units of a ring half and 0.6 of the bank capacitor: a pulse of about a quarter of an LO period (304 ps at 900 MHz, tt), wide enough to lock 2% off at ss} -500 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -150 0 0 {name=Mhead
 l=0.3u
 w=8.4u
@@ -232,8 +232,8 @@ C {devices/lab_pin.sym} -330 80 0 0 {name=l73 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -330 50 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 150 0 0 {name=Mfoot
 l=0.3u
-w=6.6u
-ng=11
+w=3u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} -480 120 0 0 {name=l75 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -520 150 0 0 {name=l76 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -480 150 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {11 NMOS units} -460 90 0 0 0.15 0.15 {}
+T {5 NMOS units, sets the pulse width} -460 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cband
 model=cap_cmim
 w=3.6e-6

@@ -29,11 +29,11 @@ s.mos('nmos', 500, -450, 'Mstartbdown', '2u', '0.13u', 'stack', 'inj_en', 'vss',
 inverter(700, -700, 'start', 1, 'start_b', 'start', note='sharp edge into the replica')
 
 s.text(-500, -350, 'Replica starved stage with a ring node load', 0.3)
-s.text(-500, -320, 'Its input edge is sharp, unlike a ring stage, so it runs on 11 of the 20 foot units of a ring half and 0.6 of the bank capacitor', 0.15)
+s.text(-500, -320, 'It runs on 5 of the 20 foot units of a ring half and 0.6 of the bank capacitor: a pulse of about a quarter of an LO period (304 ps at 900 MHz, tt), wide enough to lock 2% off at ss', 0.15)
 s.mos('pmos', -500, -150, 'Mhead', '8.4u', '0.3u', 'head', 'vcp', 'vdd', 'vdd', ng=7, note='starves only the reset edge')
 s.mos('pmos', -350, -50, 'Mrepup', '3u', '0.13u', 'delayed_b', 'start', 'head', 'vdd', note='ring driver size')
 s.mos('nmos', -350, 50, 'Mrepdown', '2u', '0.13u', 'delayed_b', 'start', 'foot', 'vss')
-s.mos('nmos', -500, 150, 'Mfoot', '6.6u', '0.3u', 'foot', 'vcn', 'vss', 'vss', ng=11, note='11 NMOS units')
+s.mos('nmos', -500, 150, 'Mfoot', '3u', '0.3u', 'foot', 'vcn', 'vss', 'vss', ng=5, note='5 NMOS units, sets the pulse width')
 s.cmim(0, 0, 'Cband', '3.6e-6', '3.6e-6', 'delayed_b', 'plate', note='0.6 of the ring bank capacitor, for T_LO/8 in the low band')
 s.mos('nmos', 20, 130, 'Mswitch', '1u', '0.13u', 'plate', 'lowband', 'vss', 'vss', note='band bank switch')
 s.wire_cap(150, 0, 'Cwire_delayed', '2f', 'delayed_b')
