@@ -70,14 +70,24 @@ Performance
 -----------
 
 The results table at the head of the README gives every row of the specification with its limit, worst figure,
-corner and the run that made it. In short, with the code set at pins, at the typical corner the LO locks at all four band-edge points within
-2.4 ppm and holds a 2% reference offset, the I/Q error is below 1 degree (2.2 degrees with a 2% offset), the
-conversion gain is +2.1 to +2.3 dB and the power at 900 MHz is 0.87 mW. The lock range at the slow corners and
-the low band's lower edge at ff_cold over mismatch are not met yet.
+corner and the run that made it. In short, from `signoff sim` runs of the lock, lockrange and top benches on the
+schematic at commit 37666fa: with the code set at pins, at the typical corner the LO locks at all four band-edge
+points within 3.5 ppm and holds a 2% reference offset at all four (3% at points 1 and 4), the I/Q error is at most
+1.13 degrees (2.51 degrees with a 2% offset), the conversion gain is +2.08 to +2.29 dB and the power at 900 MHz is
+0.88 mW. A 2% offset holds at every corner except ss_cold at +2%, and the low band's lower edge at ff_cold over
+mismatch is not met yet.
 
-The main function (one counter window, then lock) has run to the end only at ss_hot and ss_cold so far, where
-the window stepped the code down by one with the count within 0.31 counts of the free-running frequency but the
-LO did not lock from the residue. The tt run has not finished inside signoff's time limit yet.
+The main function (one counter window from one step above the dead band, then lock) is met at all four corners:
+the window stepped the code down by one with the count within 0.31 counts of the free-running frequency, and
+the LO locked within 2.61 ppm (1.81 ppm at tt).
+
+.. figure:: plots/top_tt.png
+
+   The top bench at tt on the schematic (`signoff sim signoff/kedlo.toml top --corner tt --samples 0` at
+   commit 37666fa), drawn by ``python3 -m kedlo.plots RUN_FOLDER doc/plots/top_tt.png``. Up to 0.25 us the
+   bench measures the free-running frequency at a few codes to choose the preset; kedlo_cal then loads code 21,
+   counts one window, steps to code 20, and turns injection on, after which the LO sits on three times the
+   reference (dashed).
 
 Calibration logic
 -----------------
