@@ -24,31 +24,26 @@ through buffers.
 ## Results
 
 All transistor figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet.
-Three sets of runs made them:
-
-- "sim runs": `signoff sim signoff/kedlo.toml lock lockrange`, and `signoff sim signoff/kedlo.toml top` at
-  each of the four corners, on the netlists of commit 37666fa (the injection pulse widened), run outside CI.
-- "tuning run": `signoff sim signoff/kedlo.toml tuning --corner ss_hot,ff_cold` with 20 mismatch samples at
-  commit 2aa4fa0. The pulse generator is idle in that deck, and the tuning figures at ss_hot and ff_cold
-  without mismatch were the same on 37666fa.
-- "CI run": the whole `.ci/run` on a clean clone at commit ad86820, for the rows whose blocks have not
-  changed since.
+"CI run" is the whole `.ci/run` on a clean clone at commit 81123a5, which ended in SIGNOFF OPEN with the four
+rows listed in signoff/pending failing. It reproduced every figure below: the lock, lockrange and top figures
+were first taken from `signoff sim` runs on the netlists of commit 37666fa, and the tuning figures from a
+`signoff sim signoff/kedlo.toml tuning --corner ss_hot,ff_cold` run with 20 mismatch samples at commit 2aa4fa0.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| lo_frequency_error | ≤ 100 ppm | 8.46 ppm | ff_cold, point 4 | schematic | sim runs |
-| lo_iq_phase_error | ≤ 3° | 1.49° | ss_cold, point 3 | schematic | sim runs |
-| lock_range_2pct | ≤ 100 ppm | 5775 ppm; met at tt, ff_cold and ss_hot, and at ss_cold for −2%; at ss_cold +2% points 1, 2 and 4 miss | ss_cold, +2%, point 2 | schematic | sim runs, pending |
-| lock_range_3pct (stretch) | ≤ 100 ppm | 25560 ppm (met at tt and ff_cold) | ss_cold, +3%, point 1 | schematic | sim runs |
-| low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold | schematic, 20 samples | tuning run, pending |
-| low_band_code61 | ≥ 450 MHz | 459.7 MHz | ss_hot | schematic, 20 samples | tuning run |
-| high_band_code2 | ≤ 800 MHz | 773.7 MHz | ff_cold | schematic, 20 samples | tuning run |
-| high_band_code61 | ≥ 900 MHz | 926.9 MHz | ss_hot | schematic, 20 samples | tuning run |
+| lo_frequency_error | ≤ 100 ppm | 8.46 ppm | ff_cold, point 4 | schematic | CI run |
+| lo_iq_phase_error | ≤ 3° | 1.49° | ss_cold, point 3 | schematic | CI run |
+| lock_range_2pct | ≤ 100 ppm | 5775 ppm; met at tt, ff_cold and ss_hot, and at ss_cold for −2%; at ss_cold +2% points 1, 2 and 4 miss | ss_cold, +2%, point 2 | schematic | CI run, pending |
+| lock_range_3pct (stretch) | ≤ 100 ppm | 25560 ppm (met at tt and ff_cold) | ss_cold, +3%, point 1 | schematic | CI run |
+| low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold | schematic, 20 samples | CI run, pending |
+| low_band_code61 | ≥ 450 MHz | 459.7 MHz | ss_hot | schematic, 20 samples | CI run |
+| high_band_code2 | ≤ 800 MHz | 773.7 MHz | ff_cold | schematic, 20 samples | CI run |
+| high_band_code61 | ≥ 900 MHz | 926.9 MHz | ss_hot | schematic, 20 samples | CI run |
 | dac_step | ≤ 1.5% | 1.30% | ss_hot and ff_cold, 20 samples | schematic | CI run |
-| conversion_gain | ≥ −6 dB | +1.69 dB | ss_hot, point 2 | schematic | sim runs |
-| power | ≤ 1.0 mW | 0.884 mW | tt, point 4 | schematic | sim runs |
-| main_function_typical | ≤ 100 ppm | 1.81 ppm | tt | schematic, kedlo_cal in Icarus | sim runs |
-| main_function | ≤ 100 ppm | 2.61 ppm (tt 1.81, ss_hot 0.41, ff_cold 0.67) | ss_cold | schematic, kedlo_cal in Icarus | sim runs |
+| conversion_gain | ≥ −6 dB | +1.69 dB | ss_hot, point 2 | schematic | CI run |
+| power | ≤ 1.0 mW | 0.884 mW | tt, point 4 | schematic | CI run |
+| main_function_typical | ≤ 100 ppm | 1.81 ppm | tt | schematic, kedlo_cal in Icarus | CI run |
+| main_function | ≤ 100 ppm | 2.61 ppm (tt 1.81, ss_hot 0.41, ff_cold 0.67) | ss_cold | schematic, kedlo_cal in Icarus | CI run |
 | bias_startup | ≤ 5 us | 0.94 us | ss_hot, 0.1 us ramp | schematic | CI run |
 | calibration_settling | ≤ 7.2 us | not built | | model | pending |
 | model_agreement | ≤ 2% | not built | | model | pending |
@@ -60,16 +55,15 @@ Three sets of runs made them:
 | flow_hold | ≥ 0 ns | 0.116 ns | fast | routed netlist, 5% derate | CI run |
 | ring_start (own) | ≤ 3000 ns | 305.5 ns | ss_cold, low band, code 0 | schematic | CI run |
 | ring_latch_escape (own) | ≤ 3000 ns | 8.6 ns | ss_hot, low band, code 63 | schematic | CI run |
-| top_code_step (own) | −1 | −1 (also −1 at the other three corners) | tt | schematic, kedlo_cal in Icarus | sim runs |
-| top_count_agreement (own) | ≤ 1 count | 0.13 counts (ss_cold 0.31, the worst of the four corners) | tt | schematic, kedlo_cal in Icarus | sim runs |
+| top_code_step (own) | −1 | −1 (also −1 at the other three corners) | tt | schematic, kedlo_cal in Icarus | CI run |
+| top_count_agreement (own) | ≤ 1 count | 0.13 counts (ss_cold 0.31, the worst of the four corners) | tt | schematic, kedlo_cal in Icarus | CI run |
 
 In each top run the counter window stepped the code down by exactly one from one step above the dead band,
 with the count within 0.31 counts of the one expected from the free-running frequency, and the LO then locked
 from the residue that was left.
 
-CI wall time: 91 minutes for `.ci/run` at commit 1d6a4de on 8 cores, with every top run finished inside the
-bench's 90-minute limit. That run ended in SIGNOFF FAIL because three pending rows it met were still listed;
-they are removed. The plan's 45-minute aim is not met: a top run takes 30 to 50 minutes of CPU.
+CI wall time: 86 minutes for `.ci/run` at commit 81123a5 on 8 cores. The four top runs take 30 to 50 minutes
+of CPU each and start late in the run, so the plan's 45-minute aim is not met.
 
 ## Fixed-code spread
 
