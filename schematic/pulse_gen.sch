@@ -252,7 +252,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l79 sig_type=std_logic lab=delayed_b}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l80 sig_type=std_logic lab=plate}
-T {0.6 of the ring bank capacitor, for T_LO/8 in the low band} 30 -60 0 0 0.15 0.15 {}
+T {0.6 of the ring bank capacitor, switched with the band so that the pulse follows the ring period} 30 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 130 0 0 {name=Mswitch
 l=0.13u
 w=1u

@@ -34,7 +34,7 @@ s.mos('pmos', -500, -150, 'Mhead', '8.4u', '0.3u', 'head', 'vcp', 'vdd', 'vdd', 
 s.mos('pmos', -350, -50, 'Mrepup', '3u', '0.13u', 'delayed_b', 'start', 'head', 'vdd', note='ring driver size')
 s.mos('nmos', -350, 50, 'Mrepdown', '2u', '0.13u', 'delayed_b', 'start', 'foot', 'vss')
 s.mos('nmos', -500, 150, 'Mfoot', '3u', '0.3u', 'foot', 'vcn', 'vss', 'vss', ng=5, note='5 NMOS units, sets the pulse width')
-s.cmim(0, 0, 'Cband', '3.6e-6', '3.6e-6', 'delayed_b', 'plate', note='0.6 of the ring bank capacitor, for T_LO/8 in the low band')
+s.cmim(0, 0, 'Cband', '3.6e-6', '3.6e-6', 'delayed_b', 'plate', note='0.6 of the ring bank capacitor, switched with the band so that the pulse follows the ring period')
 s.mos('nmos', 20, 130, 'Mswitch', '1u', '0.13u', 'plate', 'lowband', 'vss', 'vss', note='band bank switch')
 s.wire_cap(150, 0, 'Cwire_delayed', '2f', 'delayed_b')
 s.wire_cap(250, 0, 'Cwire_plate', '1f', 'plate')
