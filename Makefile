@@ -9,15 +9,11 @@ LEAVES := bias dac ring band_bank pulse_gen prescaler mixer
 NETLISTS := $(LEAVES:%=build/spice/%.spice) $(LEAVES:%=build/lvs/%.spice)
 RTL := rtl/kedlo_cal.sv
 
-.PHONY: all netlists schematics rtl lo check test signoff spread clean
+.PHONY: all netlists rtl lo check test signoff spread crossed iq-mismatch tempco clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
-
-# the leaf schematics are written by their scripts and committed
-schematics:
-	cd tools/schematic && for leaf in $(LEAVES); do $(PYTHON) $$leaf.py ../../schematic/$$leaf.sch; done
 
 # xschem exits without a netlist when HOME lacks .xschem
 build/spice/%.spice: schematic/%.sch
@@ -59,6 +55,22 @@ check: test signoff
 # fixed-code free-running frequency, both bands, four corners
 spread: all
 	$(PYTHON) -m kedlo.spread
+
+# records kept out of CI for their CPU; JOBS ngspice runs at a time, one thread each
+JOBS ?= 8
+
+# shortest benches once at 28 crossed corners (or CROSSED=a,b), table in build/crossed/table.md
+crossed: all
+	$(PYTHON) -m kedlo.crossed -j $(JOBS) $(if $(CROSSED),--corners $(CROSSED))
+
+# I/Q error over 20 mismatch samples at point 3, tt; SAMPLES=2 for a quick check
+SAMPLES ?= 20
+iq-mismatch: all
+	$(PYTHON) -m kedlo.iq_mismatch -j $(JOBS) --samples $(SAMPLES)
+
+# code-32 frequency at -20, 27 and 85 C, tt
+tempco: all
+	signoff sim signoff/kedlo.toml tempco --corner tt --samples 0 --out build/tempco
 
 clean:
 	rm -rf build

@@ -95,7 +95,7 @@ foreach band 0 1
   end
 end
 
-* linear f(I) through the two runs, then the largest relative step
+* linear f(I) through the two runs, then the largest relative step; a falling step counts by its size
 let max_step_pct = 1000
 if swing_ok = 1
   let max_step_pct = 0
@@ -105,7 +105,7 @@ if swing_ok = 1
     let f_upper = frequency[first + 1]
     let gain = (f_upper - f_lower)/(current[upper_code] - current[lower_code])
     let f_code = f_lower + gain*(current - current[lower_code])
-    let step = 100*(f_code[1,63] - f_code[0,62])/f_code[0,62]
+    let step = 100*abs(f_code[1,63] - f_code[0,62])/f_code[0,62]
     if maximum(step) > max_step_pct
       let max_step_pct = maximum(step)
     end

@@ -50,56 +50,55 @@ set wr_vecnames
 
 let half = vsup/2
 let lo_target = 3*fref_point
-let free_ns = 30
-if band_point eq 0
-  let free_ns = 50
-end
 
-* free-running runs at codes 16 and 48, then two secant steps toward 3x the reference
-let codes = vector(4)
-let free = vector(4)
-let codes[0] = 16
-let codes[1] = 48
-let phase = 0
-let phase_end = 0
-let last = 0
-while phase lt 4
-  if phase ge 2
-    * secant through the last code and the nearest code run before it
-    let partner = 0
-    if phase eq 3 and abs(codes[1] - codes[2]) lt abs(codes[0] - codes[2])
-      let partner = 1
-    end
-    let slope = (free[phase-1] - free[partner])/(codes[phase-1] - codes[partner])
-    if slope le 0
-      echo "error: free-running frequency does not rise with the code"
-      quit 1
-    end
-    let next = floor(codes[phase-1] + (lo_target - free[phase-1])/slope + 0.5)
-    if next lt 0
-      let next = 0
-    end
-    if next gt 63
-      let next = 63
-    end
-    if phase eq 3 and next eq codes[2]
-      break
-    end
-    let codes[phase] = next
+* Free-running phases: 10 ns for the DAC and ring to settle after a code change (within 0.1%
+* after 7 ns at tt), then 6 cycles, enough to pick the nearest code (0.04% against a step of
+* 0.9%). The lock range moves the reference from the free-running frequency itself, so it
+* keeps 10 cycles: 6 moved the frequency by 0.04% and the I/Q error at +2% by 0.5 degrees.
+let settle_ns = 10
+let edges = 7
+let free_ns = 22
+if band_point eq 0
+  let free_ns = 34
+end
+if offset ne 0
+  let edges = 11
+  let free_ns = 30
+  if band_point eq 0
+    let free_ns = 50
   end
-  let code = codes[phase]
+end
+let max_step = 20p
+
+* free-running runs from codes 16 and 48 toward 3x the reference. Once two runs straddle
+* the target, each step interpolates between the nearest pair, so a step never divides by
+* a zero frequency difference and no code is run twice. The search ends on adjacent codes,
+* on a step that rounds to one of the pair, or after seven runs.
+let code_low = 0
+let code_high = 63
+let runs_max = 7
+let codes = vector(runs_max)
+let free = vector(runs_max)
+let next = 16
+let phase_end = 0
+let runs = 0
+set tried_codes = ""
+set tried_mhz = ""
+let searching = 1
+while searching
+  let code = next
   alter vc5 dc = floor(code/32)*vsup
   alter vc4 dc = (floor(code/16) - 2*floor(code/32))*vsup
   alter vc3 dc = (floor(code/8) - 2*floor(code/16))*vsup
   alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
   alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
   alter vc0 dc = (code - 2*floor(code/2))*vsup
-  let settled = phase_end + 10n
+  let settled = phase_end + settle_ns*1e-9
   let phase_end = phase_end + free_ns*1e-9
   delete all
   stop when time > $&phase_end
-  if phase eq 0
-    tran 5p 3u 0 20p
+  if runs eq 0
+    tran 5p 3u 0 $&max_step
   else
     resume
   end
@@ -110,33 +109,176 @@ while phase lt 4
   meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
-  meas tran edge_last when v(xk.xmixi.gp)=half rise=11 td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&edges td=$&settled
   if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
     echo "error: no full-swing free-running LO at code $&code"
     quit 1
   end
-  let free[phase] = 10/(edge_last - edge_first)
-  let last = phase
-  let phase = phase + 1
+  let codes[runs] = code
+  let free[runs] = (edges - 1)/(edge_last - edge_first)
+  let mhz = free[runs]/1e6
+  set tried_codes = "$tried_codes $&code"
+  set tried_mhz = "$tried_mhz $&mhz"
+  let runs = runs + 1
+
+  * nearest runs below and at or above the target, and the nearest overall. Runs with equal
+  * frequencies are told apart by code as on a rising curve, so a flat stretch still narrows.
+  let below = -1
+  let above = -1
+  let nearest = 0
+  let index = 0
+  while index lt runs
+    if free[index] lt lo_target
+      if below lt 0
+        let below = index
+      else
+        if free[index] gt free[below] or (free[index] eq free[below] and codes[index] gt codes[below])
+          let below = index
+        end
+      end
+    else
+      if above lt 0
+        let above = index
+      else
+        if free[index] lt free[above] or (free[index] eq free[above] and codes[index] lt codes[above])
+          let above = index
+        end
+      end
+    end
+    if abs(free[index] - lo_target) lt abs(free[nearest] - lo_target)
+      let nearest = index
+    end
+    let index = index + 1
+  end
+
+  * next code: 48 after the first run, then the secant through the two nearest runs. Inside a
+  * straddling pair, a secant step that does not land strictly inside is replaced by
+  * interpolation between the pair. Without a pair, a flat or falling secant goes to the end code.
+  let bracket = (below ge 0) and (above ge 0)
+  if runs eq 1
+    let next = 48
+  else
+    let second = 0
+    if nearest eq 0
+      let second = 1
+    end
+    let index = 0
+    while index lt runs
+      if index ne nearest
+        if abs(free[index] - lo_target) lt abs(free[second] - lo_target)
+          let second = index
+        end
+      end
+      let index = index + 1
+    end
+    let code_end = code_high
+    if above ge 0
+      let code_end = code_low
+    end
+    let next = code_end
+    let slope = (free[nearest] - free[second])/(codes[nearest] - codes[second])
+    if slope gt 0
+      let next = floor(codes[nearest] + (lo_target - free[nearest])/slope + 0.5)
+      if next lt code_low
+        let next = code_low
+      end
+      if next gt code_high
+        let next = code_high
+      end
+    end
+    if bracket
+      let code_below = codes[below]
+      let code_above = codes[above]
+      let free_below = free[below]
+      let free_above = free[above]
+      let pair_low = code_below
+      let pair_high = code_above
+      if code_above lt code_below
+        let pair_low = code_above
+        let pair_high = code_below
+      end
+      if slope le 0 or next le pair_low or next ge pair_high
+        let next = floor(code_below + (lo_target - free_below)*(code_above - code_below)/(free_above - free_below) + 0.5)
+      end
+      if pair_high - pair_low le 1
+        let searching = 0
+      end
+    end
+  end
+
+  * a code already run ends a bracketed search when it is one of the pair, halves the pair
+  * when it lies inside (a curve that is not monotonic), and otherwise moves the search one
+  * code on from the nearest run, or to the end code
+  if searching
+    let repeated = 0
+    let index = 0
+    while index lt runs
+      if codes[index] eq next
+        let repeated = 1
+      end
+      let index = index + 1
+    end
+    if repeated and bracket
+      let searching = 0
+      if next gt pair_low and next lt pair_high
+        let next = floor((pair_low + pair_high)/2)
+        let searching = 1
+        let index = 0
+        while index lt runs
+          if codes[index] eq next
+            let searching = 0
+          end
+          let index = index + 1
+        end
+      end
+    end
+    if repeated and bracket eq 0
+      let next = codes[nearest] + 1
+      if above ge 0
+        let next = codes[nearest] - 1
+      end
+      let repeated = 0
+      let index = 0
+      while index lt runs
+        if codes[index] eq next or next lt code_low or next gt code_high
+          let repeated = 1
+        end
+        let index = index + 1
+      end
+      if repeated
+        let next = code_end
+        let repeated = 0
+        let index = 0
+        while index lt runs
+          if codes[index] eq next
+            let repeated = 1
+          end
+          let index = index + 1
+        end
+      end
+      if repeated
+        let target_mhz = lo_target/1e6
+        echo "error: no code brackets $&target_mhz MHz at $&vsup V and $temp C: codes$tried_codes at$tried_mhz MHz"
+        echo "no corner name reaches a deck; the title of this run reads: $curplottitle"
+        quit 1
+      end
+    end
+  end
+  if searching and runs ge runs_max
+    echo "note: code search stopped after $&runs runs: codes$tried_codes at$tried_mhz MHz"
+    let searching = 0
+  end
 end
 
-* of the codes run, the one nearest 3x the reference
-let best = 0
-let index = 1
-while index le last
-  if abs(free[index] - lo_target) lt abs(free[best] - lo_target)
-    let best = index
-  end
-  let index = index + 1
-end
-let code = codes[best]
+* lock from the run nearest 3x the reference
+let code = codes[nearest]
+let free_code = free[nearest]
 alter vc5 dc = floor(code/32)*vsup
 alter vc4 dc = (floor(code/16) - 2*floor(code/32))*vsup
 alter vc3 dc = (floor(code/8) - 2*floor(code/16))*vsup
 alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
 alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
 alter vc0 dc = (code - 2*floor(code/2))*vsup
-let free_code = free[best]
 
 * reference: the point itself, or offset from a third of the free-running frequency
 let fref = fref_point

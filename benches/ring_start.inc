@@ -39,27 +39,51 @@ ikick s0n 0 dc 0 trrandom(1 50p 0 2n 0)
 set num_threads=1
 save s0p s0n
 let ramp_end = 100n*(1 - power_on)
-let top = 0.9*vdd
-let bottom = 0.1*vdd
+let level = 0.5*vdd
 let start_ns = 10000
 
-* run in 20 ns slices and stop once s0p has made a full-swing cycle
-let finish = 120n
-stop when time = 120n
+* Started means three cycles in a row, each within 10% of their mean period and shorter than 6 ns, with
+* s0p swinging from below 0.1 to above 0.9 of vdd in them. A single slow rise, such as a ring that sits
+* high for a while before it oscillates, is not a start.
+let edges = vector(4)
+let next_rise = 1
+let finish = ramp_end + 20n
+stop when time = $&finish
 tran 50p 3u 0 100p
 while finish lt 3.001u
-  let t_rise = -1
-  let t_fall = -1
-  let t_again = -1
-  meas tran t_rise when v(s0p)=$&top rise=1 td=$&ramp_end
-  if t_rise gt 0
-    meas tran t_fall when v(s0p)=$&bottom fall=1 td=$&t_rise
+  let found = 1
+  while found eq 1
+    let t_rise = -1
+    meas tran t_rise when v(s0p)=$&level rise=$&next_rise td=$&ramp_end
+    if t_rise lt 0
+      let found = 0
+    else
+      let edges[0] = edges[1]
+      let edges[1] = edges[2]
+      let edges[2] = edges[3]
+      let edges[3] = t_rise
+      if next_rise ge 4
+        let period_a = edges[1] - edges[0]
+        let period_b = edges[2] - edges[1]
+        let period_c = edges[3] - edges[2]
+        let period_mean = (period_a + period_b + period_c)/3
+        let steady = (abs(period_a - period_mean) lt 0.1*period_mean) and (abs(period_b - period_mean) lt 0.1*period_mean)
+        let steady = steady and (abs(period_c - period_mean) lt 0.1*period_mean) and (period_mean lt 6n)
+        if steady
+          let from = edges[0]
+          let to = edges[3]
+          meas tran swing_top max v(s0p) from=$&from to=$&to
+          meas tran swing_bottom min v(s0p) from=$&from to=$&to
+          if swing_top gt 0.9*vdd and swing_bottom lt 0.1*vdd
+            let start_ns = (edges[0] - ramp_end)*1e9
+            let found = 0
+          end
+        end
+      end
+      let next_rise = next_rise + 1
+    end
   end
-  if t_fall gt 0
-    meas tran t_again when v(s0p)=$&top rise=1 td=$&t_fall
-  end
-  if t_again gt 0
-    let start_ns = (t_rise - ramp_end)*1e9
+  if start_ns lt 10000
     break
   end
   let finish = finish + 20n

@@ -67,40 +67,28 @@ let half = vsup/2
 let ref_period = 1/fref
 let lo_target = 3*fref
 
-* free-running runs at presets 16 and 48 with injection blocked, then two secant steps
-* toward a count of 196.5, one step above the dead band
+* free-running runs with injection blocked, from presets 16 and 48 toward a count of 196.5,
+* one step above the dead band. The search is the lock deck's, with preset 0 left out.
 let count_target = 196.5*fref/64
-let codes = vector(4)
-let free = vector(4)
-let codes[0] = 16
-let codes[1] = 48
-let phase = 0
+* Each phase holds reset for 5 ns, and the preset reaches the pins about 8 ns after release.
+* The frequency is within 0.1% some 10 ns later, and 6 cycles fit down to 400 MHz.
+let free_ns = 45
+let settle_ns = 30
+let edges = 7
+let max_step = 20p
+let code_low = 1
+let code_high = 63
+let runs_max = 7
+let codes = vector(runs_max)
+let free = vector(runs_max)
+let next = 16
 let phase_end = 0
-let last = 0
-while phase lt 4
-  if phase ge 2
-    let partner = 0
-    if phase eq 3 and abs(codes[1] - codes[2]) lt abs(codes[0] - codes[2])
-      let partner = 1
-    end
-    let slope = (free[phase-1] - free[partner])/(codes[phase-1] - codes[partner])
-    if slope le 0
-      echo "error: free-running frequency does not rise with the code"
-      quit 1
-    end
-    let next = floor(codes[phase-1] + (count_target - free[phase-1])/slope + 0.5)
-    if next lt 1
-      let next = 1
-    end
-    if next gt 63
-      let next = 63
-    end
-    if phase eq 3 and next eq codes[2]
-      break
-    end
-    let codes[phase] = next
-  end
-  let code = codes[phase]
+let runs = 0
+set tried_codes = ""
+set tried_mhz = ""
+let searching = 1
+while searching
+  let code = next
   alter vp5 dc = floor(code/32)*vsup
   alter vp4 dc = (floor(code/16) - 2*floor(code/32))*vsup
   alter vp3 dc = (floor(code/8) - 2*floor(code/16))*vsup
@@ -109,12 +97,12 @@ while phase lt 4
   alter vp0 dc = (code - 2*floor(code/2))*vsup
   alter vrst dc = 0
   let release = phase_end + 5n
-  let settled = phase_end + 30n
-  let phase_end = phase_end + 55n
+  let settled = phase_end + settle_ns*1e-9
+  let phase_end = phase_end + free_ns*1e-9
   delete all
   stop when time > $&release
-  if phase eq 0
-    tran 5p 3u 0 20p
+  if runs eq 0
+    tran 5p 3u 0 $&max_step
   else
     resume
   end
@@ -129,15 +117,168 @@ while phase lt 4
   meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
-  meas tran edge_last when v(xk.xmixi.gp)=half rise=16 td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&edges td=$&settled
   if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
     echo "error: no full-swing free-running LO at preset $&code"
     quit 1
   end
-  let free[phase] = 15/(edge_last - edge_first)
-  let last = phase
-  let phase = phase + 1
+  let codes[runs] = code
+  let free[runs] = (edges - 1)/(edge_last - edge_first)
+  let mhz = free[runs]/1e6
+  set tried_codes = "$tried_codes $&code"
+  set tried_mhz = "$tried_mhz $&mhz"
+  let runs = runs + 1
+
+  * nearest runs below and at or above the target, and the nearest overall. Runs with equal
+  * frequencies are told apart by code as on a rising curve, so a flat stretch still narrows.
+  let below = -1
+  let above = -1
+  let nearest = 0
+  let index = 0
+  while index lt runs
+    if free[index] lt count_target
+      if below lt 0
+        let below = index
+      else
+        if free[index] gt free[below] or (free[index] eq free[below] and codes[index] gt codes[below])
+          let below = index
+        end
+      end
+    else
+      if above lt 0
+        let above = index
+      else
+        if free[index] lt free[above] or (free[index] eq free[above] and codes[index] lt codes[above])
+          let above = index
+        end
+      end
+    end
+    if abs(free[index] - count_target) lt abs(free[nearest] - count_target)
+      let nearest = index
+    end
+    let index = index + 1
+  end
+
+  * next code: 48 after the first run, then the secant through the two nearest runs. Inside a
+  * straddling pair, a secant step that does not land strictly inside is replaced by
+  * interpolation between the pair. Without a pair, a flat or falling secant goes to the end code.
+  let bracket = (below ge 0) and (above ge 0)
+  if runs eq 1
+    let next = 48
+  else
+    let second = 0
+    if nearest eq 0
+      let second = 1
+    end
+    let index = 0
+    while index lt runs
+      if index ne nearest
+        if abs(free[index] - count_target) lt abs(free[second] - count_target)
+          let second = index
+        end
+      end
+      let index = index + 1
+    end
+    let code_end = code_high
+    if above ge 0
+      let code_end = code_low
+    end
+    let next = code_end
+    let slope = (free[nearest] - free[second])/(codes[nearest] - codes[second])
+    if slope gt 0
+      let next = floor(codes[nearest] + (count_target - free[nearest])/slope + 0.5)
+      if next lt code_low
+        let next = code_low
+      end
+      if next gt code_high
+        let next = code_high
+      end
+    end
+    if bracket
+      let code_below = codes[below]
+      let code_above = codes[above]
+      let free_below = free[below]
+      let free_above = free[above]
+      let pair_low = code_below
+      let pair_high = code_above
+      if code_above lt code_below
+        let pair_low = code_above
+        let pair_high = code_below
+      end
+      if slope le 0 or next le pair_low or next ge pair_high
+        let next = floor(code_below + (count_target - free_below)*(code_above - code_below)/(free_above - free_below) + 0.5)
+      end
+      if pair_high - pair_low le 1
+        let searching = 0
+      end
+    end
+  end
+
+  * a code already run ends a bracketed search when it is one of the pair, halves the pair
+  * when it lies inside (a curve that is not monotonic), and otherwise moves the search one
+  * code on from the nearest run, or to the end code
+  if searching
+    let repeated = 0
+    let index = 0
+    while index lt runs
+      if codes[index] eq next
+        let repeated = 1
+      end
+      let index = index + 1
+    end
+    if repeated and bracket
+      let searching = 0
+      if next gt pair_low and next lt pair_high
+        let next = floor((pair_low + pair_high)/2)
+        let searching = 1
+        let index = 0
+        while index lt runs
+          if codes[index] eq next
+            let searching = 0
+          end
+          let index = index + 1
+        end
+      end
+    end
+    if repeated and bracket eq 0
+      let next = codes[nearest] + 1
+      if above ge 0
+        let next = codes[nearest] - 1
+      end
+      let repeated = 0
+      let index = 0
+      while index lt runs
+        if codes[index] eq next or next lt code_low or next gt code_high
+          let repeated = 1
+        end
+        let index = index + 1
+      end
+      if repeated
+        let next = code_end
+        let repeated = 0
+        let index = 0
+        while index lt runs
+          if codes[index] eq next
+            let repeated = 1
+          end
+          let index = index + 1
+        end
+      end
+      if repeated
+        let target_mhz = count_target/1e6
+        echo "error: no code brackets $&target_mhz MHz at $&vsup V and $temp C: codes$tried_codes at$tried_mhz MHz"
+        echo "no corner name reaches a deck; the title of this run reads: $curplottitle"
+        quit 1
+      end
+    end
+  end
+  if searching and runs ge runs_max
+    echo "note: code search stopped after $&runs runs: codes$tried_codes at$tried_mhz MHz"
+    let searching = 0
+  end
 end
+
+let last = runs - 1
 
 * preset: of the codes run, the lowest count that still reads 195 or more with a count of quantisation
 let preset = 63
@@ -181,8 +322,16 @@ stop when time > $&cal_stop
 resume
 alter vcal dc = 0
 
-* lock: 200 ns after injection returns, then 34 reference periods
-let run_end = cal_stop + 40*ref_period + 200n + 35*ref_period
+* lock: 200 ns after injection returns, then 34 reference periods. Injection comes back about
+* 20 reference periods after the window at tt; the run waits for it up to 40 periods.
+let wait_end = cal_stop + 40*ref_period
+delete all
+stop when v(inj_en) > $&half
+stop when time > $&wait_end
+resume
+let injection = wait_end
+meas tran injection when v(inj_en)=half rise=1 td=$&cal_stop
+let run_end = injection + 200n + 35*ref_period + 5n
 delete all
 stop when time > $&run_end
 resume

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the
 requirements and the plan alone. They worked concrete cases by hand, and every finding below was fixed in the
-plan before the first schematic. A second reading of the plan added the cases R1 to R4. The last column names
-the run that covers each case; where that run does not exist yet it says so.
+plan before the first schematic. A second reading of the plan added the cases R1 to R4. The first circuit (a ring
+starved by NMOS feet) was then read as netlists and waveforms and rerun at points its benches never visit, which
+gave CR1 to CR11. The plan was revised to a current-fed ring, and that revision was reviewed in turn (RR1 to RR5).
+The last column names the run that covers each case; where that run does not exist yet it says so.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +127,98 @@ the run that covers each case; where that run does not exist yet it says so.
      - major
      - Measure the I/Q error with the reference 1.6% above and below a third of the free-running frequency.
      - Not built yet, listed in signoff/pending. The lockrange bench prints the I/Q error at ±2% meanwhile.
+   * - CR1
+     - Over the specification's whole range (28 crossed points on nominal devices) low-band code 2 ran from 296
+       to 471 MHz and 12 points failed to bracket a band. The foot-starved ring's frequency goes as I/(C·V_dd),
+       so a low supply speeds it up, and the locked corners pair slow process with low supply.
+     - blocking
+     - Current-fed ring, so the supply drops out of the frequency. Bias ratio chosen for a flat fixed-code
+       frequency over temperature. Crossed corners run by a make target with their results recorded.
+     - The four bracketing rows (20 samples at ss_hot and ff_cold) and ``make crossed`` (table in the README).
+   * - CR2
+     - The unstarved pull-up compressed f(61)/f(2) to 1.39 against a current ratio of 1.76, leaving code 61 on
+       the limit after a -5% extraction shift.
+     - blocking
+     - Both edges starved by the current-fed ring, and a DAC base of 60 to 64 units (see RR3).
+     - The bracketing rows and dac_step.
+   * - CR3
+     - One NMOS mirror diode set the ring current for eight feet, with σ = 3.9% over mismatch, so low-band code 2
+       spread 353 to 440 MHz at ff_cold.
+     - blocking
+     - No mirror: the DAC feeds the ring's supply node. Long bias mirrors for a reference σ of 1.2% or less.
+     - low_band_code2 and the other bracketing rows over 20 samples.
+   * - CR4
+     - The mid-rail injection gate had about half the gate drive of the unstarved pull-up at ss_cold, so +2%
+       failed at points 1, 2 and 4.
+     - blocking
+     - Rail-referenced NMOS injection devices on stage 3, with identical dummies on stages 0 to 2.
+     - lock_range_2pct and lock_range_3pct at every corner.
+   * - CR5
+     - The ring nodes carried 2 fF of estimated wire where a drawn ring carries 5 to 8 fF.
+     - major
+     - Wire estimates from a floorplan sketch of the core, about 6 fF a node.
+     - The extraction-shift table of the drawn core. Not built yet: nothing is drawn.
+   * - CR6
+     - A secant step that landed on its partner's code divided 0 by 0 and voided the lock run.
+     - major
+     - The code search guards repeated codes, flat or falling f(code) and the ends of the code range, and fails
+       with a plain message when no code brackets the target.
+     - The lock, lockrange and top benches, and the crossed-corner lock runs.
+   * - CR7
+     - The Icarus bench passed 10 of 24 wrong versions of kedlo_cal.
+     - major
+     - A check for each behaviour that can fail, taken after the synchroniser's delay.
+     - Not built yet: the logic bench is rebuilt with the model.
+   * - CR8
+     - Figures computed in ngspice control code had no test, and the measurement tests passed 10 of 27 wrong
+       versions of the measurement code.
+     - minor
+     - Known-answer tests for every judged figure, I and Q with different tones, start-time tolerances under a
+       period. dacstep judges the magnitude of each step.
+     - dacstep's magnitude is in the deck. The rest is not built yet and comes with the model.
+   * - CR9
+     - ringstart reported the first rise (20.8 ns) where the ring oscillated only from about 310 ns.
+     - minor
+     - Report the first of three full-swing cycles near the free-running period.
+     - ring_start.
+   * - CR10
+     - The full run was about 610 CPU minutes and 98 minutes of CI, and an extracted core would pass 120.
+     - major
+     - Fewer devices (merged DAC bits where the kit's mismatch scales with area), the ringlatch window from the
+       end of the ramp plus 20 ns, shorter free-running phases.
+     - CI wall time and CPU minutes in the README, CPU of each bench in the design notes.
+   * - CR11
+     - The leaf schematics were written by Python scripts, and a test failed CI when a sheet was edited.
+     - minor
+     - The .sch files are the source, kept by hand, with the reason for each size beside its device. The
+       scripts and their test are gone.
+     - Reading the sheets.
+   * - RR1
+     - At ss_hot code 61 needs 277 uA where vring is about 0.92 V, so an ordinary DAC unit sags into triode
+       and the code-61 rows fail.
+     - blocking
+     - Weak-inversion units and switches that drop at most 10 mV.
+     - The dac_headroom row (code-63 current at 1.08 V against 1.32 V) at every corner, and the code-61 rows.
+   * - RR2
+     - A replica on vring that stops with inj_en moves the free-running frequency by about 6% between
+       calibration and lock. A pull-up injecting from vdd pushes charge back into vring.
+     - major
+     - The reference buffer and the replica toggle in both modes, and inj_en gates only the injection devices.
+       Injection is an NMOS to vss.
+     - The injection_mode row (at most 0.3% shift) and main_function.
+   * - RR3
+     - A DAC base of 56 gives a 1.46% step at code 0, and a base of 68 too small a current ratio.
+     - major
+     - Base of 60 to 64 units, chosen from the measured f(I).
+     - dac_step and the four bracketing rows.
+   * - RR4
+     - The plan's runs added to 710 to 860 CPU minutes, over the 120-minute CI limit before any extraction.
+     - major
+     - The I/Q error with the residue is read from the lockrange runs at ±2%; I/Q over mismatch and the crossed
+       corners are make targets; merged DAC bits where the kit's mismatch scales with area.
+     - CI wall time and CPU minutes in the README.
+   * - RR5
+     - The power budget left out the DAC current that is dumped at every code.
+     - minor
+     - Budget recounted at about 0.78 mW.
+     - The power row.

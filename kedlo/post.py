@@ -113,6 +113,7 @@ def post_lock(folder):
     report("gain_db", figures["gain_i_db"])
     report("gain_db", figures["gain_q_db"])
     report("power_mw", figures["power_mw"])
+    report("signed_iq_error_deg", figures["signed_iq_error_deg"])
     print(f"signed error {figures['signed_error_ppm']:.3f} ppm, signed I/Q error "
           f"{figures['signed_iq_error_deg']:.3f} deg, code {figures['code']:.0f}, "
           f"free-running {figures['free_mhz']:.3f} MHz")
