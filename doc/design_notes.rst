@@ -173,6 +173,51 @@ Top bench time-out
    free-running phases, or a coarser step in the counter window) would bring the CI time back toward its
    45-minute aim.
 
+One-sided interpolation in the code search
+   The code search that replaced the secant pair of the first cut (design review CR6) first interpolated
+   only between the two runs that straddle the target. On a saturating f(code) it crawled in from one side,
+   and one version stopped on a wrong code after four runs. The search now takes a secant step through the
+   two runs nearest the target and keeps it strictly inside the straddling pair, falling back to
+   interpolation between the pair only when the secant lands outside it. It ends on adjacent codes or after
+   seven runs, and tests/test_code_search.py runs the decks' own loop on made-up f(code) curves.
+
+ngspice control-language traps in the search
+   In the control language ``min(a, b)`` is not a two-argument minimum, and it gave wrong pair ends, so the
+   decks compare with ``if``. ``set`` lowercases quoted text ("MHz" became "mhz"), so the failure message
+   prints the unit outside the set string. A deck cannot see signoff's corner name, so the message names the
+   supply and temperature instead.
+
+I/Q error against the maximum time step
+   A 30 ps maximum step made the lock deck 28 to 36% faster, but the I/Q error at tt, point 4, rose from 0.21
+   to 0.95 degrees, a quarter of its margin, and the code chosen moved by one. The decks keep 20 ps.
+
+Shorter free-running phases in lockrange
+   With 6 cycles instead of 10 the free-running frequency moved by 0.04% and the I/Q error at +2% by 0.5
+   degrees, because lockrange sets its reference from that frequency. Only the lock deck uses the shorter
+   phases (10 ns to settle, then 6 cycles).
+
+CPU of each bench
+   CPU of each bench at tt on the foot-starved core, sampled every 5 s from each ngspice process while other
+   runs shared the machine (so within about 10%):
+
+   ==========  ==========  ===============================  ============
+   bench       runs at tt  CPU minutes a run                 total at tt
+   ==========  ==========  ===============================  ============
+   lock        4           5.2, 4.9, 4.4, 3.4 (points 1-4)   17.9
+   lockrange   12          4.0 (point 4, +2%)                about 54
+   top         1           35 to 39                          35 to 39
+   tuning      1           1.0                               1.0
+   dacstep     1           0.9                               0.9
+   startup     2           0.04 and 0.10                     0.14
+   ringstart   4           1.5 to 2.8                        8.5
+   ringlatch   4           1.2 to 1.6                        5.7
+   tempco      1           1.5                               1.5
+   ==========  ==========  ===============================  ============
+
+   The shorter lock phases and the top deck's 45 ns search phases cut 6 to 8% of the accepted time points
+   in those decks. The top runs, at 35 to 40 CPU minutes each and late in the row order, still set the
+   length of the whole run.
+
 Calibration logic
 -----------------
 
@@ -185,3 +230,100 @@ Window closed before cal_en is seen
    A bench case that drops cal_en at window cycle 255 expected the count to be discarded. cal_en reaches the
    logic through a two-flop synchroniser, so the window has already closed and the count is valid. The case
    now expects one step there, and cycles 1 and 128 expect the count to be discarded.
+
+Current-fed core, first cut
+---------------------------
+
+The revised plan feeds the ring from the DAC on its own supply node (vring). Its first cut was built and run
+on the schematic with nominal devices, but it is not in this release: it is commit a7979fe, which the next
+commit reverts, so that ``git revert 489435c`` brings it back. The figures below come from scratch runs and
+`signoff sim` runs of that cut, and the core that signoff judges is still the foot-starved one.
+
+vring too high with narrow drivers
+   With 2u/1u drivers and pull-ups, vring reached 1.03 V at ss_hot for 220 uA, which leaves the DAC units no
+   headroom at a 1.08 V supply. Drivers of 2 um and pull-ups of 4 um bring it to 0.87 V at the same
+   frequency.
+
+Weak keepers latch the ring
+   Keepers at 0.3 of the driver width let the ring sit in its common-mode state (no start by 580 ns from the
+   latched state at tt), and a 3 um injection device knocked it into the same state. Keepers at half the
+   driver width escape in 4 to 10 ns.
+
+Tap duty set by the inverter ratio
+   The restored taps are AC-coupled inverters biased at their own trip point. A 0.6/0.3 um first inverter
+   gave 57% duty at the mixer switch gate, because its trip point sits below mid-rail, and the duty also
+   followed the supply (55% at 1.08 V, 49% at 1.32 V), because the trip point moves against the node's swing.
+   Weak cross-coupled pairs on the I and Q taps and on the mixer buffer's middle stage pull the two sides
+   into step. In scratch lock runs the duty is then 48.0 to 51.2%, on the 48% edge at ss.
+
+Injection fights the pull-up
+   A single NMOS from s3p to vss pulls against the node's own pull-up, which draws from vring, so the ring
+   slows while the pulse is on. It held -2% at ss_hot (32 ppm) but not +2% at ss_cold, where the ring sat
+   about 2% below its free-running frequency, and a 3 um device knocked the ring into its common-mode state.
+   A shorting NMOS across stage 3 did worse, because its crowbar drains vring. A 2 um NMOS to vss on s3p
+   with a 2 um PMOS from vdd on s3n (and the same pair, gated off, on every other node) pushes the pair
+   apart. From a bench current source it held ±2% in both bands at tt, ss_cold and ff_cold and in the high
+   band at ss_hot, but the I/Q error at -2% reached -4.6 degrees at ff_cold, which fails iq_residue. The
+   PMOS takes its charge from vdd, and what that does to vring (design review RR2) is not measured yet.
+
+Lock windows that are not whole reference periods
+   A scratch lock deck read 80 and 40 LO cycles. With one pulse every three cycles the cycle lengths repeat
+   in threes, and on a ring whose phase to the pulse held within 0.001 T these windows read up to about
+   1000 ppm. An early "slipped at -2%" reading came from that deck. Windows must span whole reference
+   periods, as the project's decks do (102 cycles).
+
+Diode reference against the DAC's drain voltage
+   With a plain diode on vbp the unit current rose 4.1% from 1.08 to 1.32 V at ss_hot, because the DAC
+   units' drain-source voltage moves from 0.16 to 0.40 V while the diode's stays put. An output loop now
+   holds the drains of eight reference units at a node about 0.75 V above ground, so they see the same
+   drain voltage as the DAC units. The code-63 current then moves 0.11 to 0.88% between 1.08 and 1.32 V over
+   the four corners.
+
+Slow bias after a vring step
+   When the ring starts from its .ic state, or a bench changes the code, vring moves 60 to 190 mV in a few
+   nanoseconds, the DAC units' gate-drain capacitance kicks vbp, and with the first output loop the DAC
+   current ran 17 to 44% off and settled within 0.3% only after 150 to 200 ns. Short free-running phases
+   then read the frequency 10 to 17% high, and the lock deck at tt, point 4, found no code for 900 MHz. A
+   9.6 pF capacitor from vdd to vbp only slowed the recovery. A weak-inversion diode of about 90 uA on vbp
+   now holds it at low impedance, and the precise comparison moved to an integrating node with 10 pF that
+   trims vbp slowly. The current settles in 21 to 30 ns at the four corners (a dacsettle run), against a
+   20 ns aim, and the bias draws about 130 uA more. With 3 pF on the integrating node the loop integrated the
+   start-up kick and left a 1% tail of about 300 ns. Open: the power and the 20 ns aim.
+
+A fixed vring misleads
+   An operating point with vring held at a fixed voltage differed from the running ring by up to 1.1% in the
+   supply shift (ss_hot), and a cascode that looked better there made the running figure worse (+2.5 to
+   +4.6%). The output loop is tuned on the dachead deck, with the ring running.
+
+Merged DAC bits
+   A bit drawn as one device of 2^k unit widths was compared with 2^k separate units over 30 mismatch
+   samples at tt (gates at vdd - 0.37 V, drains at 0.92 V; unit sigma 1.50% of 2.24 uA). The merged bit's
+   current sigma over the separate units' was 0.90 (bit 1), 1.34 (bit 2), 1.15 (bit 3), 1.20 (bit 4) and 1.37
+   (bit 5). The kit draws one length and width offset for each instance, and at L = 0.7 um the length term
+   does not average down inside a merged device. Only bit 1 meets the 10% test, so the other bits keep every
+   unit as its own instance, and merging saves little CPU.
+
+Start-up by leakage
+   With its start-up device disconnected the weak-inversion core still left its zero state during a fast
+   supply ramp at tt, ss_hot and ff_cold (2.3, 1.7 and 3.0 us), so the planted fault was caught only at
+   ss_cold. A keeper that holds np at vdd until the start-up device acts makes the zero state hold, and the
+   fault then fails at every corner with the 0.1 us ramp.
+
+DC sweep into a stopped ring
+   At its DC point the ring sits at vring 1.02 to 1.05 V at ss_hot, which puts the DAC units in triode: code
+   0 gave 101 uA and code 63 130 uA, against about 125 and 250 uA running. The current-fed dacstep deck holds
+   vring at the band's running voltage during the DC sweep only.
+
+Finger width of merged devices
+   A PMOS drawn as one finger 28 um wide gave 0.37 uA where 4.4 uA was expected, and one 140 um finger read a
+   threshold of 0.64 V against 0.36 V for ten 14 um fingers. Wide devices keep fingers of at most 10 to 14 um.
+
+Instance names differ only in case
+   Instances XMD and XMd collided in ngspice and one device vanished from the netlist without a warning. New
+   devices get names that differ in more than case.
+
+Reference sigma at ff_cold
+   The first output loop gave a reference sigma of 1.27 to 1.30% at ff_cold over 60 samples, against 1.2%.
+   With the long bias devices drawn as one multi-finger device each instead of m copies (which share one
+   mismatch draw) and the loop change above, it is 0.73% at tt and 0.83% at ff_cold. The runs do not split
+   the two changes.

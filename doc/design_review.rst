@@ -126,7 +126,8 @@ The last column names the run that covers each case; where that run does not exi
        never seen.
      - major
      - Measure the I/Q error with the reference 1.6% above and below a third of the free-running frequency.
-     - Not built yet, listed in signoff/pending. The lockrange bench prints the I/Q error at ±2% meanwhile.
+     - The iq_residue row: the I/Q error of the lockrange runs at ±2%, which bounds the 1.6% residue, at the
+       four points and every corner.
    * - CR1
      - Over the specification's whole range (28 crossed points on nominal devices) low-band code 2 ran from 296
        to 471 MHz and 12 points failed to bracket a band. The foot-starved ring's frequency goes as I/(C·V_dd),
@@ -134,25 +135,27 @@ The last column names the run that covers each case; where that run does not exi
      - blocking
      - Current-fed ring, so the supply drops out of the frequency. Bias ratio chosen for a flat fixed-code
        frequency over temperature. Crossed corners run by a make target with their results recorded.
-     - The four bracketing rows (20 samples at ss_hot and ff_cold) and ``make crossed`` (table in the README).
+     - The four bracketing rows (20 samples at ss_hot and ff_cold) and ``make crossed``. The current-fed core is
+       not in this release, so the fix is not covered yet.
    * - CR2
      - The unstarved pull-up compressed f(61)/f(2) to 1.39 against a current ratio of 1.76, leaving code 61 on
        the limit after a -5% extraction shift.
      - blocking
      - Both edges starved by the current-fed ring, and a DAC base of 60 to 64 units (see RR3).
-     - The bracketing rows and dac_step.
+     - The bracketing rows and dac_step, once the current-fed core is in.
    * - CR3
      - One NMOS mirror diode set the ring current for eight feet, with σ = 3.9% over mismatch, so low-band code 2
        spread 353 to 440 MHz at ff_cold.
      - blocking
      - No mirror: the DAC feeds the ring's supply node. Long bias mirrors for a reference σ of 1.2% or less.
-     - low_band_code2 and the other bracketing rows over 20 samples.
+     - low_band_code2 and the other bracketing rows over 20 samples, once the current-fed core is in.
    * - CR4
      - The mid-rail injection gate had about half the gate drive of the unstarved pull-up at ss_cold, so +2%
        failed at points 1, 2 and 4.
      - blocking
      - Rail-referenced NMOS injection devices on stage 3, with identical dummies on stages 0 to 2.
-     - lock_range_2pct and lock_range_3pct at every corner.
+     - lock_range_2pct and lock_range_3pct at every corner. The first cut of the current-fed ring did not hold
+       +2% at ss_cold yet, and it is not in this release.
    * - CR5
      - The ring nodes carried 2 fF of estimated wire where a drawn ring carries 5 to 8 fF.
      - major
@@ -163,7 +166,8 @@ The last column names the run that covers each case; where that run does not exi
      - major
      - The code search guards repeated codes, flat or falling f(code) and the ends of the code range, and fails
        with a plain message when no code brackets the target.
-     - The lock, lockrange and top benches, and the crossed-corner lock runs.
+     - The lock, lockrange and top benches, tests/test_code_search.py (the decks' own search on made-up
+       curves), and the crossed-corner lock runs.
    * - CR7
      - The Icarus bench passed 10 of 24 wrong versions of kedlo_cal.
      - major
@@ -180,7 +184,7 @@ The last column names the run that covers each case; where that run does not exi
      - ringstart reported the first rise (20.8 ns) where the ring oscillated only from about 310 ns.
      - minor
      - Report the first of three full-swing cycles near the free-running period.
-     - ring_start.
+     - ring_start (ringstart now requires three steady full-swing cycles).
    * - CR10
      - The full run was about 610 CPU minutes and 98 minutes of CI, and an extracted core would pass 120.
      - major
@@ -198,19 +202,21 @@ The last column names the run that covers each case; where that run does not exi
        and the code-61 rows fail.
      - blocking
      - Weak-inversion units and switches that drop at most 10 mV.
-     - The dac_headroom row (code-63 current at 1.08 V against 1.32 V) at every corner, and the code-61 rows.
+     - A dac_supply_shift row (code-63 current at 1.08 V against 1.32 V) at every corner, and the code-61 rows.
+       Both come with the current-fed DAC, which is not in this release.
    * - RR2
      - A replica on vring that stops with inj_en moves the free-running frequency by about 6% between
        calibration and lock. A pull-up injecting from vdd pushes charge back into vring.
      - major
      - The reference buffer and the replica toggle in both modes, and inj_en gates only the injection devices.
        Injection is an NMOS to vss.
-     - The injection_mode row (at most 0.3% shift) and main_function.
+     - An injection_mode row (at most 0.3% shift) and main_function. The row comes with the current-fed pulse
+       generator, which is not in this release.
    * - RR3
      - A DAC base of 56 gives a 1.46% step at code 0, and a base of 68 too small a current ratio.
      - major
      - Base of 60 to 64 units, chosen from the measured f(I).
-     - dac_step and the four bracketing rows.
+     - dac_step and the four bracketing rows, once the current-fed DAC is in.
    * - RR4
      - The plan's runs added to 710 to 860 CPU minutes, over the 120-minute CI limit before any extraction.
      - major

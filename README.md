@@ -21,29 +21,40 @@ through buffers.
  band ─────────────────────────────► band_bank, pulse_gen
 ```
 
+## Status
+
+The ring in this release is the first circuit: its stages are starved by NMOS feet, with unstarved pull-ups.
+Its review found that it cannot hold the tuning range over the whole supply, temperature and passive range
+(design review CR1 to CR4), so the plan now feeds the ring from the DAC on its own supply node. The first cut
+of that current-fed core (ring with restored taps and rail-referenced injection, a weak-inversion DAC, and a
+bias whose reference units see the DAC units' drain voltage) runs on the schematic, but it does not yet hold
++2% lock at ss_cold or 50 ± 2% duty at the mixer switch gates, and its bias settles slowly after a step of
+the ring's supply node. It is kept in the history as work in progress, in commit a7979fe, which the next commit reverts
+(`git revert 489435c` brings it back; the design notes, "Current-fed core, first cut", give its findings),
+and it is not judged by signoff. signoff/pending lists it, with the rows that come with it.
+
 ## Results
 
 All transistor figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet.
-"CI run" is the whole `.ci/run` on a clean clone at commit 81123a5, which ended in SIGNOFF OPEN with the four
-rows listed in signoff/pending failing. It reproduced every figure below: the lock, lockrange and top figures
-were first taken from `signoff sim` runs on the netlists of commit 37666fa, and the tuning figures from a
-`signoff sim signoff/kedlo.toml tuning --corner ss_hot,ff_cold` run with 20 mismatch samples at commit 2aa4fa0.
+"CI run" is the whole `.ci/run` on a clean clone at commit 97a041d (the same tree as the commit that restores
+the foot-starved core), which ended in SIGNOFF OPEN with exactly the rows listed in signoff/pending failing.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| lo_frequency_error | ≤ 100 ppm | 8.46 ppm | ff_cold, point 4 | schematic | CI run |
+| lo_frequency_error | ≤ 100 ppm | 29.7 ppm | ff_cold, point 4 | schematic | CI run |
 | lo_iq_phase_error | ≤ 3° | 1.49° | ss_cold, point 3 | schematic | CI run |
-| lock_range_2pct | ≤ 100 ppm | 5775 ppm; met at tt, ff_cold and ss_hot, and at ss_cold for −2%; at ss_cold +2% points 1, 2 and 4 miss | ss_cold, +2%, point 2 | schematic | CI run, pending |
+| lock_range_2pct | ≤ 100 ppm | 5775 ppm; met at tt, ff_cold and ss_hot, and at ss_cold for −2%; at ss_cold +2% points 1, 2 and 4 miss (140, 5775 and 4300 ppm) | ss_cold, +2%, point 2 | schematic | CI run, pending |
 | lock_range_3pct (stretch) | ≤ 100 ppm | 25560 ppm (met at tt and ff_cold) | ss_cold, +3%, point 1 | schematic | CI run |
+| iq_residue (own) | ≤ 3° | 2.86° | ff_cold, +2%, point 1 | schematic | CI run |
 | low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold | schematic, 20 samples | CI run, pending |
 | low_band_code61 | ≥ 450 MHz | 459.7 MHz | ss_hot | schematic, 20 samples | CI run |
-| high_band_code2 | ≤ 800 MHz | 773.7 MHz | ff_cold | schematic, 20 samples | CI run |
+| high_band_code2 | ≤ 800 MHz | 773.6 MHz | ff_cold | schematic, 20 samples | CI run |
 | high_band_code61 | ≥ 900 MHz | 926.9 MHz | ss_hot | schematic, 20 samples | CI run |
-| dac_step | ≤ 1.5% | 1.30% | ss_hot and ff_cold, 20 samples | schematic | CI run |
+| dac_step | ≤ 1.5% | 1.30% | ff_cold, 20 samples | schematic | CI run |
 | conversion_gain | ≥ −6 dB | +1.69 dB | ss_hot, point 2 | schematic | CI run |
 | power | ≤ 1.0 mW | 0.884 mW | tt, point 4 | schematic | CI run |
-| main_function_typical | ≤ 100 ppm | 1.81 ppm | tt | schematic, kedlo_cal in Icarus | CI run |
-| main_function | ≤ 100 ppm | 2.61 ppm (tt 1.81, ss_hot 0.41, ff_cold 0.67) | ss_cold | schematic, kedlo_cal in Icarus | CI run |
+| main_function_typical | ≤ 100 ppm | 7.28 ppm | tt | schematic, kedlo_cal in Icarus | CI run |
+| main_function | ≤ 100 ppm | 7.28 ppm (ss_hot 0.42, ss_cold 1.14, ff_cold 1.46) | tt | schematic, kedlo_cal in Icarus | CI run |
 | bias_startup | ≤ 5 us | 0.94 us | ss_hot, 0.1 us ramp | schematic | CI run |
 | calibration_settling | ≤ 7.2 us | not built | | model | pending |
 | model_agreement | ≤ 2% | not built | | model | pending |
@@ -53,17 +64,25 @@ were first taken from `signoff sim` runs on the netlists of commit 37666fa, and 
 | flow_route | 0 | 0 | slow and fast Liberty | routed netlist | CI run |
 | flow_setup | ≥ 0 ns | 0.489 ns | slow | routed netlist, 5% derate | CI run |
 | flow_hold | ≥ 0 ns | 0.116 ns | fast | routed netlist, 5% derate | CI run |
-| ring_start (own) | ≤ 3000 ns | 305.5 ns | ss_cold, low band, code 0 | schematic | CI run |
-| ring_latch_escape (own) | ≤ 3000 ns | 8.6 ns | ss_hot, low band, code 63 | schematic | CI run |
+| ring_start (own) | ≤ 3000 ns | 549.3 ns | ss_hot, low band, code 0 | schematic | CI run |
+| ring_latch_escape (own) | ≤ 3000 ns | 10.4 ns | ss_hot, low band, code 63 | schematic | CI run |
+| low_band_temperature (own) | ≤ 2% | ±1.48% (502.4, 500.9 and 516.0 MHz at -20, 27 and 85 C, code 32) | tt | schematic | CI run |
+| high_band_temperature (own) | ≤ 2% | ±1.21% (963.8, 958.5 and 982.0 MHz) | tt | schematic | CI run |
 | top_code_step (own) | −1 | −1 (also −1 at the other three corners) | tt | schematic, kedlo_cal in Icarus | CI run |
-| top_count_agreement (own) | ≤ 1 count | 0.13 counts (ss_cold 0.31, the worst of the four corners) | tt | schematic, kedlo_cal in Icarus | CI run |
+| top_count_agreement (own) | ≤ 1 count | 0.14 counts (ss_cold 0.31, the worst of the four corners) | tt | schematic, kedlo_cal in Icarus | CI run |
 
 In each top run the counter window stepped the code down by exactly one from one step above the dead band,
-with the count within 0.31 counts of the one expected from the free-running frequency, and the LO then locked
-from the residue that was left.
+with the count within 0.31 counts of the one expected from the free-running frequency, and the LO
+then locked from the residue that was left. ring_start now counts from the first of three steady full-swing
+cycles, where the first cut's bench took the first rise, so its figures are later than before (305.5 ns worst
+then).
 
-CI wall time: 86 minutes for `.ci/run` at commit 81123a5 on 8 cores. The four top runs take 30 to 50 minutes
-of CPU each and start late in the run, so the plan's 45-minute aim is not met.
+CI time: the CI run took 122 minutes of wall time and 580 CPU minutes on 8 cores. For its first 80 minutes it
+shared the machine with other simulations, which held four of the eight cores, so the wall time of a run on
+an idle machine is shorter. The earlier whole run at commit 81123a5, on an idle machine with the same benches
+less tempco, took 86 minutes. Neither meets the plan's 75 minutes or the specification's 30-minute aim: the
+four top runs take 30 to 45 CPU minutes each and start only after the lock, lockrange, tuning and dacstep
+rows, because signoff starts runs in the order of the rows.
 
 ## Fixed-code spread
 
@@ -98,9 +117,17 @@ Two commands do all the set-up and work, from the project's root:
 | `make lo` | builds the netlists and the logic, then runs the main job: the whole IP at tt with kedlo_cal acting in d_cosim, one counter window, then lock |
 | `make check` | runs the measurement tests (pytest), then `signoff run` on each configuration in signoff/ |
 
-`make spread` prints the fixed-code free-running frequency at codes 2, 32 and 61 in both bands at the four
-corners. `.ci/run` installs the Python packages into a venv under build/, builds everything from source, runs
-`make check` and prints signoff/pending.
+`.ci/run` installs the Python packages into a venv under build/, builds everything from source, runs
+`make check` and prints signoff/pending. Longer records run outside CI, with their configurations in sweeps/:
+
+| command | what it does | CPU |
+|---|---|---|
+| `make spread` | fixed-code free-running frequency at codes 2, 32 and 61 in both bands at the four corners | about 5 minutes |
+| `make tempco` | code-32 frequency in both bands at -20, 27 and 85 C at tt | about 1.5 minutes |
+| `make crossed` | tuning, startup, ringstart and lock at points 1 and 4 on nominal devices at the 28 crossed corners of the plan (ss and ff with wcs and bcs passives, tt, sf and fs with typical ones, each at 1.08 and 1.32 V and -20 and 85 C); table in build/crossed/table.md | about 330 minutes |
+| `make iq-mismatch` | the I/Q error at point 3 at tt over 20 mismatch samples (SAMPLES=N for fewer); table in build/iq_mismatch/table.md | about 90 minutes |
+
+JOBS (default 8) sets how many simulations run at once.
 
 ## Tools
 
@@ -122,5 +149,6 @@ means that every failing item is on the pending list, signoff/pending, which CI 
 | kedlo/ | waveform measurements and the post steps of the decks |
 | flow/ | the OpenROAD flow script and constraints of kedlo_cal |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
+| sweeps/ | configurations of the longer records that run outside CI (crossed corners, I/Q over mismatch) |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
 | doc/ | datasheet, design review and design notes |
