@@ -218,6 +218,12 @@ CPU of each bench
    in those decks. The top runs, at 35 to 40 CPU minutes each and late in the row order, still set the
    length of the whole run.
 
+I/Q error over mismatch
+   `make iq-mismatch` at commit 3ee4921 ran the lock bench at point 3, tt, over 20 mismatch samples of the
+   foot-starved core: mean 1.20°, sigma 2.18°, and 4 samples outside 3° (worst 5.45°), against 0.75° on
+   nominal devices. The cause is not traced yet. Candidates are the scatter of the mixer LO buffers' delays
+   and of the ring stages between the I and Q taps. Open.
+
 Calibration logic
 -----------------
 

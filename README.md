@@ -84,6 +84,14 @@ less tempco, took 86 minutes. Neither meets the plan's 75 minutes or the specifi
 four top runs take 30 to 45 CPU minutes each and start only after the lock, lockrange, tuning and dacstep
 rows, because signoff starts runs in the order of the rows.
 
+## I/Q error over mismatch
+
+`make iq-mismatch` at commit 3ee4921 (the lock bench at point 3, tt, 20 fixed-seed mismatch samples, on the
+schematic of the foot-starved core) gave a signed I/Q error of 1.20° mean and 2.18° sigma, with 4 of the 20
+samples outside 3° and the worst at 5.45° (sample 15). The nominal run reads 0.75°. The specification's I/Q
+row is judged on nominal devices, where it is met, but the untrimmed error over mismatch is not held, and the
+cause has not been traced yet.
+
 ## Fixed-code spread
 
 The free-running frequency at fixed codes, in MHz, from `make spread` on the schematic with estimated wire loads
