@@ -51,22 +51,21 @@ set wr_vecnames
 let half = vsup/2
 let lo_target = 3*fref_point
 
-* Free-running phases: 10 ns for the DAC and ring to settle after a code change (within 0.1%
-* after 7 ns at tt), then 6 cycles, enough to pick the nearest code (0.04% against a step of
-* 0.9%). The lock range moves the reference from the free-running frequency itself, so it
-* keeps 10 cycles: 6 moved the frequency by 0.04% and the I/Q error at +2% by 0.5 degrees.
+* Search phases: 10 ns after a code change, then 3 cycles, enough to pick the nearest code. The
+* lock range moves the reference from the chosen code's free-running frequency, so that code is
+* run once more with 30 ns for the DAC current to recover from the step in vring and 10 cycles
+* (6 cycles moved the I/Q error at +2% by 0.5 degrees).
 let settle_ns = 10
-let edges = 7
-let free_ns = 22
+let edges = 4
+let free_ns = 20
 if band_point eq 0
-  let free_ns = 34
-end
-if offset ne 0
-  let edges = 11
   let free_ns = 30
-  if band_point eq 0
-    let free_ns = 50
-  end
+end
+let final_settle_ns = 30
+let final_edges = 11
+let final_ns = 48
+if band_point eq 0
+  let final_ns = 64
 end
 let max_step = 20p
 
@@ -279,6 +278,28 @@ alter vc3 dc = (floor(code/8) - 2*floor(code/16))*vsup
 alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
 alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
 alter vc0 dc = (code - 2*floor(code/2))*vsup
+
+* chosen code once more, settled, for the lock range
+if offset ne 0
+  let settled = phase_end + final_settle_ns*1e-9
+  let phase_end = phase_end + final_ns*1e-9
+  delete all
+  stop when time > $&phase_end
+  resume
+  let swing_min = vsup
+  let swing_max = 0
+  let edge_first = 0
+  let edge_last = 1
+  meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
+  meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
+  meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&final_edges td=$&settled
+  if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
+    echo "error: no full-swing free-running LO at code $&code after the search"
+    quit 1
+  end
+  let free_code = (final_edges - 1)/(edge_last - edge_first)
+end
 
 * reference: the point itself, or offset from a third of the free-running frequency
 let fref = fref_point

@@ -193,8 +193,20 @@ I/Q error against the maximum time step
 
 Shorter free-running phases in lockrange
    With 6 cycles instead of 10 the free-running frequency moved by 0.04% and the I/Q error at +2% by 0.5
-   degrees, because lockrange sets its reference from that frequency. Only the lock deck uses the shorter
-   phases (10 ns to settle, then 6 cycles).
+   degrees, because lockrange sets its reference from that frequency. The search phases now read only 3
+   cycles after 10 ns, which is enough to pick a code, and lockrange then runs the chosen code once more for
+   30 ns to settle and 10 cycles, and sets its reference from that run. The extra settling is there for the
+   current-fed core, whose DAC current takes 20 to 30 ns to recover from a step in vring. A search phase is
+   now 20 ns in the high band and 30 ns in the low band, against 22 and 34 ns in lock and 30 and 50 ns in
+   lockrange before.
+
+I/Q error at +2% moves with small changes of the reference
+   After the lockrange change above, a `signoff sim lockrange` run at ff_cold on the foot-starved core read
+   the free-running frequency at point 1 0.03% lower than the CI run at commit 97a041d did, and the I/Q error
+   at +2% fell from 2.86 to 0.06 degrees. At -2% it went from 1.83 to 1.24 degrees, and at the other six
+   runs (points 2 to 4, both offsets) it moved by 0.01 to 1.37 degrees, all still inside 3 degrees. A 0.03%
+   change of the offset should not move the steady-state phase that far, so the 102-cycle window probably
+   still holds part of the pull-in transient. Not checked yet.
 
 CPU of each bench
    CPU of each bench at tt on the foot-starved core, sampled every 5 s from each ngspice process while other
@@ -333,3 +345,62 @@ Reference sigma at ff_cold
    With the long bias devices drawn as one multi-finger device each instead of m copies (which share one
    mismatch draw) and the loop change above, it is 0.73% at tt and 0.83% at ff_cold. The runs do not split
    the two changes.
+
+Current-fed core, second cut
+----------------------------
+
+The second cut is commit e5f88e5 on the branch current-fed. It is not on main and signoff does not judge
+it. Its figures come from `signoff sim` runs of scratch decks and of the project's benches on the schematic
+with nominal devices.
+
+Code 61 too slow
+   Run as whole IP with the first cut's DAC at tt, code 63 reached 786 MHz in the high band and 406 MHz in the
+   low band, where the rows need code 61 above 900 and 450 MHz at ss_hot. The tuning bench put code 61 at
+   705 and 362 MHz at ss_hot. Ring and band bank fed from an ideal 280 uA ran at 844 MHz, so the ring's
+   frequency goes as about I^0.74 between 180 and 280 uA, and the rows need roughly 40% more current than
+   the first cut's DAC gave. Code 2 had plenty of room (456 MHz high, 240 MHz low at tt).
+
+Bias current
+   A supply split at tt showed the core drawing 588 uA, of which the bias took about 180 uA: the 400 um
+   weak-inversion diode on vbp carried 95 uA and its sink 134 uA. Scaling that diode down slowed the DAC's
+   recovery after a vring step to 46 to 93 ns, because the diode's gm per uA is fixed and vbp carries about
+   8 pF of unit gates. A gain stage (a two-unit PMOS with a 57 kohm rppd feedback resistor) now drives a
+   20 um PMOS follower onto vbp. The bias draws 70 to 78 uA at the four corners and settles in 24 to 29 ns,
+   except after a code step at ss_cold (72 ns), where the trim loop overshoots by about 0.4%. Open.
+
+Trim loop traps
+   A 40 um follower with 77 kohm rang at about 30 MHz. An undegenerated trim into the gain stage left a 0.5%
+   tail over 100 ns, because it moved the stage's current one for one; a 41 kohm source resistor fixed that.
+   A fast-path sink mirrored from the PTAT node rose about 50% from cold to hot and left the trim no range at
+   ss_cold, so the sink now mirrors the flat reference. An NMOS trim ran out of headroom at ss_cold (its node
+   sits at 0.12 to 0.19 V).
+
+Headroom against frequency
+   With six reference units instead of eight the unit current rose by a third (2.92 uA at tt). vring at
+   1.08 V then reached 0.95 V at ss_hot and 0.98 V at ss_cold, and the code-63 current moved 1.42% and 4.98%
+   between 1.08 and 1.32 V there, against the 1% of dac_supply_shift. Code 61 still fell short at ss_hot
+   (875 and 449.6 MHz). From an ideal 360 uA at ss_hot the ring ran at 947 MHz with vring at 0.96 V; with
+   pull-ups, drivers and keepers 1.5 times wider it ran at 823 MHz with vring at 0.87 V. The wider ring buys
+   headroom at the cost of about 17% more current for the same frequency, which the power row (1.0 mW at tt)
+   may still allow once the taps and bias are cut. Open.
+
+Tap current
+   With the tap supplies split (tt, 847 MHz) the first cut's taps drew 146 uA, most of it switching current
+   into tapmid and the routed outputs rather than crowbar current. Minimum first inverters, smaller output
+   inverters and latches, and no route on the three unused taps brought it to 92 uA, with the mixer gate
+   duty at 48.2 to 49.7% over the four corners. Driving the mixer straight from the self-biased inverter
+   saved more but moved the duty to 55.4% at ss_cold, because the resistive self-bias sets the output's
+   average to the input's. Pseudo-resistors of 1 um instead of 4 um slowed the ring from 854 to 777 MHz.
+
+Injection PMOS from vdd sets the I/Q offset
+   Locked from an ideal current at ff_cold, the I/Q error sat about -3.3 degrees off, with only about ±1.1
+   degrees from the ±2% offset, and -5.8 degrees at -2% in the low band at ss_cold. The PMOS half of the
+   injection pair lifts vring by about 1% (design review RR2) and gives the ring its pull toward a faster
+   reference. Without it, or with it sourced from vring, +2% did not lock (about -38000 ppm at ff_cold).
+   No PMOS size gave both +2% lock and 3 degrees at -2%. An equal second pulse on stage 1, so that the
+   correction is shared across the I-to-Q span, is the next thing to try. Open.
+
+Wider DAC units with the same bias
+   Scaling the first cut's DAC units from 14 to 20 um at the same vbp lowered the frequency instead of
+   raising it (the core drew 517 uA against 588 uA, and code 61 ran at 657 against 778 MHz). The cause was
+   not traced before the bias was rebuilt.

@@ -203,7 +203,8 @@ The last column names the run that covers each case; where that run does not exi
      - blocking
      - Weak-inversion units and switches that drop at most 10 mV.
      - A dac_supply_shift row (code-63 current at 1.08 V against 1.32 V) at every corner, and the code-61 rows.
-       Both come with the current-fed DAC, which is not in this release.
+       Both come with the current-fed DAC, which is not in this release. On its second cut (branch
+       current-fed) the dachead bench reads 1.42% at ss_hot and 4.98% at ss_cold, so the finding still holds.
    * - RR2
      - A replica on vring that stops with inj_en moves the free-running frequency by about 6% between
        calibration and lock. A pull-up injecting from vdd pushes charge back into vring.
@@ -211,7 +212,9 @@ The last column names the run that covers each case; where that run does not exi
      - The reference buffer and the replica toggle in both modes, and inj_en gates only the injection devices.
        Injection is an NMOS to vss.
      - An injection_mode row (at most 0.3% shift) and main_function. The row comes with the current-fed pulse
-       generator, which is not in this release.
+       generator, which is not in this release. On the second cut the injmode bench reads 0.0033% at tt, but
+       an NMOS alone did not pull the ring toward +2%, and the PMOS from vdd that does lifts vring by about 1%
+       and sets an I/Q offset of up to -5.8 degrees (design notes).
    * - RR3
      - A DAC base of 56 gives a 1.46% step at code 0, and a base of 68 too small a current ratio.
      - major

@@ -25,13 +25,14 @@ through buffers.
 
 The ring in this release is the first circuit: its stages are starved by NMOS feet, with unstarved pull-ups.
 Its review found that it cannot hold the tuning range over the whole supply, temperature and passive range
-(design review CR1 to CR4), so the plan now feeds the ring from the DAC on its own supply node. The first cut
-of that current-fed core (ring with restored taps and rail-referenced injection, a weak-inversion DAC, and a
-bias whose reference units see the DAC units' drain voltage) runs on the schematic, but it does not yet hold
-+2% lock at ss_cold or 50 ± 2% duty at the mixer switch gates, and its bias settles slowly after a step of
-the ring's supply node. It is kept in the history as work in progress, in commit a7979fe, which the next commit reverts
-(`git revert 489435c` brings it back; the design notes, "Current-fed core, first cut", give its findings),
-and it is not judged by signoff. signoff/pending lists it, with the rows that come with it.
+(design review CR1 to CR4), so the plan now feeds the ring from the DAC on its own supply node. That
+current-fed core runs on the schematic but does not meet its rows yet, so it is kept off main and is not
+judged by signoff. Its first cut is commit a7979fe (reverted by the next commit), and its second cut is
+commit e5f88e5 on the branch current-fed. The second cut still misses the DAC headroom row at the slow
+corners (the code-63 current moves 1.42% at ss_hot and 4.98% at ss_cold between 1.08 and 1.32 V, against
+1%), falls short of code 61 at ss_hot (875 and 449.6 MHz), and, fed from an ideal current, locks with up to
+-5.8 degrees of I/Q error at -2%. The design notes ("Current-fed core, first cut" and "second cut") give the
+runs and causes, and signoff/pending lists the core with the rows that come with it.
 
 ## Results
 
