@@ -79,7 +79,7 @@ mismatch is not met yet.
 
 The main function (one counter window from one step above the dead band, then lock) is met at all four corners:
 the window stepped the code down by one with the count within 0.31 counts of the free-running frequency, and
-the LO locked within 7.28 ppm (tt; 0.42 to 1.46 ppm at the other corners), in the CI run at commit 97a041d.
+the LO locked within 7.28 ppm (tt; 0.42 to 1.46 ppm at the other corners), in the CI runs at commits 97a041d and 1656cff.
 The earlier figures of this page come from runs at commit 37666fa, whose lock and top decks searched the code
 with fewer, longer free-running runs. The plot below is from that commit, so its preset and time axis differ
 from the current deck's.

@@ -200,6 +200,19 @@ Shorter free-running phases in lockrange
    now 20 ns in the high band and 30 ns in the low band, against 22 and 34 ns in lock and 30 and 50 ns in
    lockrange before.
 
+Crossed-corner runs stopped at the time limit
+   `make crossed` ran at the lowest scheduling priority beside a CI run, and six ringstart runs and eight lock
+   runs at the tt and sf corners got so little CPU that signoff stopped them at its 30-minute limit. They
+   were run again on their own once the CI run had finished, and the table read them from there. Records
+   that share the machine with CI need their own slot, or fewer jobs.
+
+Crossed corners of the foot-starved core
+   On nominal devices the foot-starved core fails to bracket a band at 10 of the 28 crossed corners (README,
+   crossed corners): every ss point with bcs passives, three ff points with bcs passives, tt at 1.08 V and
+   85 C, and sf at 1.08 V. Code 2 of the low band runs at up to 472 MHz there, because the ring runs faster
+   at a low supply and with small capacitors, and the locked corners never pair ss or tt with bcs. The fix is
+   the current-fed core (design review CR1). Open.
+
 I/Q error at +2% moves with small changes of the reference
    After the lockrange change above, a `signoff sim lockrange` run at ff_cold on the foot-starved core read
    the free-running frequency at point 1 0.03% lower than the CI run at commit 97a041d did, and the I/Q error

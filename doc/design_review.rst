@@ -136,7 +136,8 @@ The last column names the run that covers each case; where that run does not exi
      - Current-fed ring, so the supply drops out of the frequency. Bias ratio chosen for a flat fixed-code
        frequency over temperature. Crossed corners run by a make target with their results recorded.
      - The four bracketing rows (20 samples at ss_hot and ff_cold) and ``make crossed``. The current-fed core is
-       not in this release, so the fix is not covered yet.
+       not in this release, so the fix is not covered yet. ``make crossed`` on the foot-starved core at commit
+       1656cff fails to bracket a band at 10 of the 28 points (README, crossed corners).
    * - CR2
      - The unstarved pull-up compressed f(61)/f(2) to 1.39 against a current ratio of 1.76, leaving code 61 on
        the limit after a -5% extraction shift.

@@ -37,17 +37,17 @@ runs and causes, and signoff/pending lists the core with the rows that come with
 ## Results
 
 All transistor figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet.
-"CI run" is the whole `.ci/run` on a clean clone at commit 97a041d (the same tree as the commit that restores
-the foot-starved core), which ended in SIGNOFF OPEN with exactly the rows listed in signoff/pending failing.
+"CI run" is the whole `.ci/run` on a clean clone at commit 1656cff, which ended in SIGNOFF OPEN with exactly
+the rows listed in signoff/pending failing.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| lo_frequency_error | ≤ 100 ppm | 29.7 ppm | ff_cold, point 4 | schematic | CI run |
-| lo_iq_phase_error | ≤ 3° | 1.49° | ss_cold, point 3 | schematic | CI run |
-| lock_range_2pct | ≤ 100 ppm | 5775 ppm; met at tt, ff_cold and ss_hot, and at ss_cold for −2%; at ss_cold +2% points 1, 2 and 4 miss (140, 5775 and 4300 ppm) | ss_cold, +2%, point 2 | schematic | CI run, pending |
-| lock_range_3pct (stretch) | ≤ 100 ppm | 25560 ppm (met at tt and ff_cold) | ss_cold, +3%, point 1 | schematic | CI run |
-| iq_residue (own) | ≤ 3° | 2.86° | ff_cold, +2%, point 1 | schematic | CI run |
-| low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold | schematic, 20 samples | CI run, pending |
+| lo_frequency_error | ≤ 100 ppm | 10.8 ppm | ff_cold, point 4 | schematic | CI run |
+| lo_iq_phase_error | ≤ 3° | 1.25° | ss_hot, point 3 | schematic | CI run |
+| lock_range_2pct | ≤ 100 ppm | 7292 ppm; met at tt, ff_cold and ss_hot, and at ss_cold for −2% and at points 1 and 3 for +2%; at ss_cold +2% points 2 and 4 miss (7292 and 4915 ppm) | ss_cold, +2%, point 2 | schematic | CI run, pending |
+| lock_range_3pct (stretch) | ≤ 100 ppm | 24543 ppm (met at tt and ff_cold, missed at 5 of 8 slow-corner runs) | ss_cold, +3%, point 1 | schematic | CI run |
+| iq_residue (own) | ≤ 3° | 2.51° | tt, +2%, point 3 | schematic | CI run |
+| low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold, sample 16 | schematic, 20 samples | CI run, pending |
 | low_band_code61 | ≥ 450 MHz | 459.7 MHz | ss_hot | schematic, 20 samples | CI run |
 | high_band_code2 | ≤ 800 MHz | 773.6 MHz | ff_cold | schematic, 20 samples | CI run |
 | high_band_code61 | ≥ 900 MHz | 926.9 MHz | ss_hot | schematic, 20 samples | CI run |
@@ -78,12 +78,67 @@ then locked from the residue that was left. ring_start now counts from the first
 cycles, where the first cut's bench took the first rise, so its figures are later than before (305.5 ns worst
 then).
 
-CI time: the CI run took 122 minutes of wall time and 580 CPU minutes on 8 cores. For its first 80 minutes it
-shared the machine with other simulations, which held four of the eight cores, so the wall time of a run on
-an idle machine is shorter. The earlier whole run at commit 81123a5, on an idle machine with the same benches
-less tempco, took 86 minutes. Neither meets the plan's 75 minutes or the specification's 30-minute aim: the
-four top runs take 30 to 45 CPU minutes each and start only after the lock, lockrange, tuning and dacstep
-rows, because signoff starts runs in the order of the rows.
+CI time: the CI run took 85 minutes of wall time and 505 CPU minutes on 8 cores. The crossed-corner runs
+below shared the machine with it at the lowest scheduling priority, and for its first 6 minutes so did eight
+leftover simulations of an aborted start, so an idle machine would be a little faster. It does not meet the
+plan's 75 minutes or the specification's 30-minute aim. The four top runs start only after the lock,
+lockrange, tuning and dacstep rows (44 minutes in), because signoff starts runs in the order of the rows, and
+the top run at ff_cold alone then takes 41 CPU minutes.
+
+## Crossed corners
+
+`make crossed` runs tuning, startup (0.1 us ramp), ringstart (code 0, low band) and lock (points 1 and 4) once
+at each of the 28 crossed corners of the plan, on nominal devices. The table below is its output for the
+circuits and benches of commit 1656cff (the foot-starved core), on the schematic. It ran at the lowest
+scheduling priority beside the CI run, and the six ringstart runs and eight lock runs that signoff stopped
+at its 30-minute limit there were run again on their own and read into the same table.
+
+| corner | process | R, C, HBT | vdd (V) | temp (C) | low 2 | low 61 | high 2 | high 61 | low bracketed | high bracketed | bias settle (us) | ring start (ns) | lock error, point 1 (ppm) | lock error, point 4 (ppm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_wcs_1v08_cold | ss | wcs | 1.08 | -20 | 340.1 | 491.7 | 698.3 | 1001.3 | yes | yes | 0.81 | 475.8 | 0.86 | 5.82 |
+| ss_wcs_1v08_hot | ss | wcs | 1.08 | 85 | 341.3 | 479.9 | 694.4 | 966.8 | yes | yes | 0.94 | 549.3 | 0.09 | 6.00 |
+| ss_wcs_1v32_cold | ss | wcs | 1.32 | -20 | 319.1 | 543.1 | 641.2 | 1103.7 | yes | yes | 0.74 | 414.7 | 0.30 | 2.98 |
+| ss_wcs_1v32_hot | ss | wcs | 1.32 | 85 | 323.5 | 532.5 | 646.7 | 1071.9 | yes | yes | 0.88 | 506.1 | 0.08 | 5.51 |
+| ss_bcs_1v08_cold | ss | bcs | 1.08 | -20 | 444.5 | 588.0 | 826.9 | 1085.9 | no | no | 0.73 | 373.4 | - | 2.06 |
+| ss_bcs_1v08_hot | ss | bcs | 1.08 | 85 | 444.5 | 572.6 | 819.7 | 1047.4 | no | no | 0.84 | 428.6 | - | 1.11 |
+| ss_bcs_1v32_cold | ss | bcs | 1.32 | -20 | 436.2 | 709.6 | 803.5 | 1304.2 | no | no | 0.66 | 315.5 | - | 0.77 |
+| ss_bcs_1v32_hot | ss | bcs | 1.32 | 85 | 443.7 | 689.2 | 813.8 | 1254.8 | no | no | 0.79 | 382.1 | - | 0.77 |
+| ff_wcs_1v08_cold | ff | wcs | 1.08 | -20 | 317.5 | 537.2 | 622.3 | 1060.0 | yes | yes | 0.81 | 448.3 | 0.08 | 5.78 |
+| ff_wcs_1v08_hot | ff | wcs | 1.08 | 85 | 346.9 | 565.6 | 673.1 | 1102.2 | yes | yes | 0.81 | 394.7 | 0.95 | 3.48 |
+| ff_wcs_1v32_cold | ff | wcs | 1.32 | -20 | 296.4 | 495.9 | 571.2 | 960.7 | yes | yes | 0.77 | 411.9 | 1.35 | 4.45 |
+| ff_wcs_1v32_hot | ff | wcs | 1.32 | 85 | 319.1 | 530.8 | 606.5 | 1023.5 | yes | yes | 0.78 | 368.3 | 0.56 | 4.16 |
+| ff_bcs_1v08_cold | ff | bcs | 1.08 | -20 | 433.4 | 699.7 | 778.3 | 1254.5 | no | yes | 0.73 | 331.7 | - | 1.13 |
+| ff_bcs_1v08_hot | ff | bcs | 1.08 | 85 | 471.5 | 724.6 | 840.7 | 1283.9 | no | no | 0.73 | 275.9 | - | 0.55 |
+| ff_bcs_1v32_cold | ff | bcs | 1.32 | -20 | 395.5 | 672.0 | 694.0 | 1200.0 | yes | yes | 0.69 | 299.2 | 1.32 | 10.83 |
+| ff_bcs_1v32_hot | ff | bcs | 1.32 | 85 | 429.0 | 716.5 | 747.4 | 1271.5 | no | yes | 0.70 | 253.0 | - | 0.70 |
+| tt_1v08_cold | tt | typical | 1.08 | -20 | 384.8 | 590.7 | 741.1 | 1128.9 | yes | yes | 0.77 | 399.7 | 4.41 | 2.47 |
+| tt_1v08_hot | tt | typical | 1.08 | 85 | 400.7 | 591.2 | 765.1 | 1118.3 | no | yes | 0.82 | 400.7 | 5.78 | 2.23 |
+| tt_1v32_cold | tt | typical | 1.32 | -20 | 353.5 | 603.5 | 664.4 | 1154.4 | yes | yes | 0.71 | 352.9 | 0.89 | 0.41 |
+| tt_1v32_hot | tt | typical | 1.32 | 85 | 370.2 | 614.8 | 692.0 | 1166.3 | yes | yes | 0.79 | 373.1 | 1.83 | 1.46 |
+| sf_1v08_cold | sf | typical | 1.08 | -20 | 404.2 | 617.6 | 773.0 | 1172.0 | no | yes | 0.75 | 377.1 | 5.17 | 1.75 |
+| sf_1v08_hot | sf | typical | 1.08 | 85 | 417.6 | 614.0 | 791.4 | 1152.4 | no | yes | 0.83 | 400.1 | - | 2.18 |
+| sf_1v32_cold | sf | typical | 1.32 | -20 | 371.9 | 636.9 | 698.9 | 1212.3 | yes | yes | 0.70 | 323.2 | 1.67 | 0.44 |
+| sf_1v32_hot | sf | typical | 1.32 | 85 | 386.5 | 644.1 | 720.7 | 1214.3 | yes | yes | 0.79 | 367.2 | 2.09 | 2.61 |
+| fs_1v08_cold | fs | typical | 1.08 | -20 | 366.2 | 563.7 | 708.1 | 1083.5 | yes | yes | 0.78 | 425.5 | 3.43 | 3.21 |
+| fs_1v08_hot | fs | typical | 1.08 | 85 | 384.1 | 567.6 | 737.2 | 1079.5 | yes | yes | 0.82 | 410.2 | 4.00 | 2.93 |
+| fs_1v32_cold | fs | typical | 1.32 | -20 | 335.6 | 572.2 | 629.3 | 1096.7 | yes | yes | 0.73 | 385.3 | 0.39 | 1.69 |
+| fs_1v32_hot | fs | typical | 1.32 | 85 | 354.6 | 587.6 | 662.7 | 1118.1 | yes | yes | 0.78 | 380.9 | 1.08 | 3.46 |
+
+Ten of the 28 points fail to bracket a band, all on the low side of code 2:
+
+- ss with bcs passives, at both supplies and both temperatures: code 2 runs at 436 to 445 MHz in the low band
+  and 804 to 827 MHz in the high band, so neither band is bracketed and point 1 has no code (code 0 at 424
+  to 437 MHz).
+- ff with bcs passives at 1.08 V (both temperatures) and at 1.32 V, 85 C: low-band code 2 at 429 to 472 MHz,
+  no code for point 1; at 1.08 V and 85 C the high band also misses (code 2 at 840.7 MHz).
+- tt at 1.08 V, 85 C (low-band code 2 at 400.7 MHz) and sf at 1.08 V (404.2 and 417.6 MHz; at 85 C there
+  is no code for point 1).
+
+Every other measured figure holds: bias start-up within 0.94 us, ring start within 549 ns, and the lock error
+within 10.8 ppm wherever a code brackets the point. The foot-starved ring runs faster at a lower supply and
+with bcs capacitors, and the locked corners pair bcs capacitors only with ff transistors at 1.32 V and -20 C,
+where low-band code 2 is just inside the band (395.5 MHz); this is design review CR1. The current-fed core is
+meant to close these points and is not in this release, so signoff/pending keeps them under crossed_corners.
 
 ## I/Q error over mismatch
 
