@@ -395,10 +395,10 @@ Headroom against frequency
    (875 and 449.6 MHz). From an ideal 360 uA at ss_hot the ring ran at 947 MHz with vring at 0.96 V; with
    pull-ups, drivers and keepers 1.5 times wider it ran at 823 MHz with vring at 0.87 V. The wider ring buys
    headroom at the cost of about 17% more current for the same frequency, which the power row (1.0 mW at tt)
-   may still allow once the taps and bias are cut. The wider ring, fed from an ideal 360 uA with the whole
-   LO path (a scratch lock deck with ring, band bank, pulse generator, mixers and prescaler), held ±2% at ff_cold and ss_cold (at most 13.7 ppm), but its I/Q error at
-   -2% was still -4.17 degrees at ff_cold (-2.43 at ss_cold), so width alone does not cure the offset below.
-   Open.
+   may still allow once the taps and bias are cut. Fed from an ideal 360 uA in a scratch lock deck (ring,
+   band bank, pulse generator, mixers and prescaler), the wider ring held ±2% at ff_cold and ss_cold (at most
+   13.7 ppm), but its I/Q error at -2% was still -4.17 degrees at ff_cold (-2.43 at ss_cold), so width alone
+   does not cure the offset below. Open.
 
 Tap current
    With the tap supplies split (tt, 847 MHz) the first cut's taps drew 146 uA, most of it switching current
