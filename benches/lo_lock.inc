@@ -53,8 +53,8 @@ let lo_target = 3*fref_point
 
 * Search phases: 10 ns after a code change, then 3 cycles, enough to pick the nearest code. The
 * lock range moves the reference from the chosen code's free-running frequency, so that code is
-* run once more with 30 ns for the DAC current to recover from the step in vring and 10 cycles
-* (6 cycles moved the I/Q error at +2% by 0.5 degrees).
+* run once more with 30 ns to settle after the code step and 10 cycles (6 cycles moved the I/Q
+* error at +2% by 0.5 degrees). The 30 ns cover the current-fed DAC, which takes 20 to 30 ns.
 let settle_ns = 10
 let edges = 4
 let free_ns = 20
