@@ -41,7 +41,6 @@ cdiv div_out 0 5f
 cref ref_clk 0 5f
 
 .ic v(xk.s0p)={vdd} v(xk.s0n)=0
-.save v(xk.xmixi.gp) v(xk.xmixq.gp) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vdd)
 
 .control
 set num_threads=1
@@ -97,6 +96,8 @@ while searching
   delete all
   stop when time > $&phase_end
   if runs eq 0
+    * delete all clears save entries too, so the vectors to keep are named here, after it
+    save v(xk.xmixi.gp) v(xk.xmixq.gp) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vdd)
     tran 5p 3u 0 $&max_step
   else
     resume

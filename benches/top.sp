@@ -55,8 +55,6 @@ xbinj inj_en cal_inj allow_level vdd_logic 0 sg13g2_and2_1
 xbdiv div_en cal_diven vdd_logic 0 sg13g2_buf_1
 
 .ic v(xk.s0p)={vdd} v(xk.s0n)=0
-.save v(xk.xmixi.gp) v(inj_en) v(cal_level) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 
 .control
 set num_threads=1
@@ -102,6 +100,8 @@ while searching
   delete all
   stop when time > $&release
   if runs eq 0
+    * delete all clears save entries too, so the vectors to keep are named here, after it
+    save v(xk.xmixi.gp) v(inj_en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
     tran 5p 3u 0 $&max_step
   else
     resume
@@ -347,6 +347,6 @@ let free_16 = free[0]
 let free_48 = free[1]
 echo "free_16 = $&free_16" >> top_setup.txt
 echo "free_48 = $&free_48" >> top_setup.txt
-wrdata top.dat v(xk.xmixi.gp) v(inj_en) v(cal_level) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+wrdata top.dat v(xk.xmixi.gp) v(inj_en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc
 .end
