@@ -243,6 +243,28 @@ CPU of each bench
    in those decks. The top runs, at 35 to 40 CPU minutes each and late in the row order, still set the
    length of the whole run.
 
+Saves lost after delete all
+   `delete all` in a control block also clears the save entries, so the lock and top decks ignored their
+   .save lines and stored every vector (1.94 GB for the top run at ff_cold). The save list now follows
+   `delete all`, before the first tran. The runs are the same point for point and take the same CPU (top
+   at ff_cold and tt, lock at tt point 4, lockrange at tt point 1 +2%), and the top run needs 69 MB.
+
+Top run held to trtol 1
+   The d_cosim logic and its bridges make ngspice drop trtol from 7 to 1 for the whole circuit, so the top
+   run's step is set by error control on the ring's edges (median 8.4 ps at ff_cold, never at the 20 ps
+   limit) and a third of its steps are rejected. A larger step limit in the counter window therefore saves
+   nothing. With `set xtrtol=7` the ff_cold run took 17 instead of 48 CPU minutes, but the free-running
+   frequency rose 0.14% at code 23 and 0.65% at code 48 and count_error moved from 0.022 to 0.294 counts, so
+   the top run stays at trtol 1. The lock, lockrange and tuning decks have no XSPICE devices and run at
+   trtol 7, so they may read the free-running frequency up to about 0.65% high at the top codes. That is
+   within the margins of the bracketing rows in the last CI run, but no finer-step check of those decks has
+   been run. Open.
+
+Step limit of the lock decks
+   A 40 ps step limit in the lock deck at tt, point 4, made the search pick code 24 instead of 25 (8.71 ppm
+   and 0.99 degrees against 3.29 ppm and 0.21) and saved only 12%, because more steps were rejected. The
+   limit stays at 20 ps.
+
 I/Q error over mismatch
    `make iq-mismatch` at commit 3ee4921 ran the lock bench at point 3, tt, over 20 mismatch samples of the
    foot-starved core: mean 1.20°, sigma 2.18°, and 4 samples outside 3° (worst 5.45°), against 0.75° on

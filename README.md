@@ -83,7 +83,9 @@ below shared the machine with it at the lowest scheduling priority, and for its 
 leftover simulations of an aborted start, so an idle machine would be a little faster. It does not meet the
 plan's 75 minutes or the specification's 30-minute aim. The four top runs start only after the lock,
 lockrange, tuning and dacstep rows (44 minutes in), because signoff starts runs in the order of the rows, and
-the top run at ff_cold alone then takes 41 CPU minutes.
+the top run at ff_cold alone then takes 41 CPU minutes. Its time step is held by ngspice's trtol of 1, which
+the d_cosim logic forces on the whole circuit, and the runs that would shorten it moved the figures (design
+notes, "Top run held to trtol 1"), so the CI time is still open.
 
 ## Crossed corners
 
