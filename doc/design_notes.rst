@@ -436,9 +436,125 @@ Injection PMOS from vdd sets the I/Q offset
    injection pair lifts vring by about 1% (design review RR2) and gives the ring its pull toward a faster
    reference. Without it, or with it sourced from vring, +2% did not lock (about -38000 ppm at ff_cold).
    No PMOS size gave both +2% lock and 3 degrees at -2%. An equal second pulse on stage 1, so that the
-   correction is shared across the I-to-Q span, is the next thing to try. Open.
+   correction is shared across the I-to-Q span, was the next thing to try. The third cut found the cause in
+   vring instead (below).
 
 Wider DAC units with the same bias
    Scaling the first cut's DAC units from 14 to 20 um at the same vbp lowered the frequency instead of
    raising it (the core drew 517 uA against 588 uA, and code 61 ran at 657 against 778 MHz). The cause was
    not traced before the bias was rebuilt.
+
+Current-fed core, third cut
+---------------------------
+
+The third cut is on the branch current-fed (commit 8a21682 and later). Like the second, it is not on main
+and signoff does not judge it. Its figures come from `signoff sim` runs on the schematic with nominal
+devices, of the project's benches and of scratch lock decks that feed vring from an ideal current.
+
+Wider ring core
+   Pull-ups, drivers and keepers are 1.5 times the second cut's (6, 3, 3 and 1.5 um), so that the same
+   current runs with vring about 0.1 V lower and the DAC units keep their headroom at 1.08 V.
+
+Injection PMOS pushed charge into vring
+   Locked at ff_cold in the high band with the PMOS injection from vdd, stage 3 took 1.08 to 1.20 of T/8 and
+   stages 0 to 2 only 0.92 to 0.98, fastest in the cycle after the pulse. The PMOS pulled s3n to 0.97 V,
+   0.25 V above vring, and that charge went back into vring through Mup3n and Mkeepup3n, so vring rose 1.3
+   to 1.7% with 46 to 59 mV of ripple. With vring held by an ideal source the same lock gave -1.77 and
+   +1.11 degrees at ∓2%, close to the 90·ε that the architecture expects, and moving the replica off vring
+   changed little. Every pull-up injection device is now an NMOS follower from vdd, which stops about a
+   threshold below vdd, and vring then moves 0 to 0.3% in lock. The follower locked +2% at ss_cold in the
+   high band only at 6 um (2 um: -9972 ppm, 4 um: -18600 ppm), and its identical dummies on every node slow
+   the ring about 7% at a given current.
+
+Scratch lock deck at the wrong reference rate
+   The scratch I/Q decks measured the free-running frequency while the reference ran at the high band's
+   rate, then locked the low band near 136 MHz. The replica draws from vring in proportion to the reference
+   rate, so the locked ring sat faster than the frequency it was offset from, which read as about -3
+   degrees of false I/Q offset in the low band. The -5.8 degrees of the second cut came from that deck. The
+   deck now measures the free-running frequency again with the reference at a third of the first estimate.
+
+PTAT share followed the supply
+   The PTAT branch drained into a node one V_SG below vdd, so at ss_hot its current moved 4.7% and the
+   reference 2.1% between 1.08 and 1.32 V. An NMOS cascode brings the reference's own shift to 0.8%.
+   XMf's gate moved from vss to n1, so the loop's reference voltage x falls with temperature as vring
+   does; with the gate on vss no width held the supply shift at both slow corners (2.5 um: 0.33% hot, 2.20%
+   cold). With the DAC units at 20/0.7 um the code-63 current moves 0.34, 0.50, 0.06 and 0.73% between 1.08
+   and 1.32 V at tt, ss_hot, ss_cold and ff_cold (dachead), within the 1% of dac_supply_shift.
+
+Temperature with the wider ring
+   At the second cut's CTAT share the fixed-code frequency fell about 600 ppm/K at tt (3.2% spread over -20
+   to 85 C in the high band). A larger CTAT resistor and a 5:3 output mirror give 0.27% (low band) and 0.19%
+   (high band) in the tempco bench. The trim's sink must follow any change of that mirror: with it left at
+   3 um the slow trim ran out at 1.08 V and the ss_cold supply shift read 22%.
+
+Band ratio of the wider ring
+   The wider ring carries more of its own capacitance, so the band bank's switched capacitors changed the
+   frequency by a ratio of only about 1.70 instead of 1.95. High-band code 61 at ss_hot read 875 MHz against
+   900, while low-band code 2 at ff_cold read 392.7 MHz against 400, so no DAC current bracketed both bands.
+   Band capacitors of 5.75 um instead of 5.2 um (and the replica's band load to match) slow the low band by
+   9.3% and the high band by 0.17% at tt. The ratio is lowest at ff_cold (1.71 from an ideal current,
+   against 1.87 at ss_cold), which is where low-band code 2 is tight.
+
+Follower width and placement
+   A 4 um follower with 2.5 um pull-downs did not lock +2% at ss_cold, because at 1.08 V the follower only
+   reaches a threshold below vdd and a wider pull-down does not make up for it. The active follower moved
+   to s2p, to put part of the correction inside the I-to-Q span, split the kick over two edges about 45
+   degrees apart and lost +2% at both slow corners. From an ideal current the 6 um follower locks ±2% at
+   every corner in both bands, with the I/Q error at most +2.89 degrees (ss_cold, +2%, high band). The
+   offset-dependent part is about 1.8 degrees at 2%, as expected for injection on one stage, and a
+   corner-dependent constant of +0.7 to +1.0 degrees at the ss corners adds to it. +3% does not lock at
+   ss_cold in either band (about -33000 and -29500 ppm), and -3% in the low band at ff_cold reads -3.23
+   degrees. Open.
+
+Slow DAC recovery
+   After a code step at ss_cold the DAC current took 94 ns to settle. The fast path's sink sat in triode
+   at 0.15 V and loaded its node with its gate, so the node moved only about twice the vbp error. A sink of
+   1 um length instead of 4 um, a fast path at twice the current, a 100 kohm and 1 pF filter on the output
+   units' gates (so the kick no longer reaches the trim's integrator) and four times the trim gain bring it
+   to 32.4 ns at ss_cold and 34.0 ns at ss_hot, against the 30 ns the lock decks allow, and raise the bias
+   current from 77.5 to 116 uA at tt. With the loop's reference change below, the step settles in 31.1,
+   21.4, 33.0 and 19.4 ns at ss_cold, ss_hot, tt and ff_cold. Most of the time goes into following vring
+   while it still ramps, and a 0.14% overshoot follows at 25 to 35 ns. A lower fast-loop gain was slower
+   (33.4 ns at ss_cold), a higher one overshot (37.0 ns at ss_hot), and a capacitor across the feedback
+   resistor or on the fast node doubled the overshoot. After the ring starts, the current takes 81 ns at tt
+   and 101 ns at ff_cold to settle. Open.
+
+Loop reference against vring's temperature slope
+   Raising the unit current for high-band code 61 lifted vring at ss_hot from 0.919 to about 0.94 V, and
+   dac_supply_shift there rose from 0.50 to 1.43%: the units had about 4.6 U_T of headroom at 1.08 V, and
+   the replica node x sat 28 mV below vring, so the trim could not correct them. x followed n1, which falls
+   64 mV from -20 to 85 C while vring falls about 25 mV. A 4 um follower on n1 and a 1 um follower on a1
+   (which rises 53 mV) halve the slope. Narrowing the n1 follower alone put x above vring at ss_cold, and
+   the replica units went into triode (-6.5%). The code-63 current now moves 0.42, 0.20, 0.14 and 0.67%
+   between 1.08 and 1.32 V at tt, ss_hot, ss_cold and ff_cold, high-band code 61 at ss_hot runs at 928.3
+   MHz and low-band code 2 at ff_cold at 389.2 MHz (nominal devices, no mismatch run yet), the fixed-code
+   spread over temperature at tt is 0.33 and 0.23%, and bias_startup is 1.61 to 2.66 us.
+
+Trim range and reference sigma
+   With the trim's node near 0.3 V the reference current changed by 77% per volt of it, and the sink's
+   mismatch gave a reference sigma of 2.85% at tt. Four times the trim gain holds the node at 0.48 to 0.61 V,
+   and the sigma is 0.97% at tt and 1.07% at ff_cold (20 seeds, a DC deck with vring held at its running
+   value). The corner spread of the current depends on the trim setting, so the unit current must be set
+   again after any trim change.
+
+Whole IP on the third cut
+   Nine whole-IP runs of commit c7e4a5e on nominal devices locked every ±2% case they tried: ss_cold +2% at
+   points 2 and 4 (0.34 and 13.2 ppm, where the released core slips), ff_cold -2% at points 1 and 3, and
+   ss_hot +2% at point 3. The I/Q error reached 2.998 degrees at ss_cold +2%, point 4, so iq_residue has no
+   margin left there, and +3% at ss_cold, point 1, did not lock (27470 ppm). The power row read 1.094 mW at
+   tt, point 4, against 1.0 mW. With injection off the mean power moves only about 0.04 mW from code 16 to
+   48, so the excess is in the blocks whose current does not follow the code (the bias at 116 uA, the DAC's
+   dumped current, the taps, the pulse generator, the mixers' LO buffers and the prescaler). Open.
+
+Search phases shorter than the DAC's settling
+   The lock decks read each search phase 10 ns after a code change. On the current-fed core a large code
+   step is still settling then: at tt, point 4, code 48 rose from 750 to 931 MHz over its 20 ns phase, the
+   search read it as 905.7 MHz and chose it for 900 MHz, and its settled frequency is about 3.7% higher.
+   The ring locked anyway, so the run tested a 4% offset rather than the nearest code. The lockrange runs
+   set their reference after the final phase's 30 ns settle and are not affected. The search phases must
+   wait for the DAC, or the DAC must settle within about 10 ns, before the current-fed core goes on main.
+
+Pulled every third cycle
+   In lock at tt, point 4, the LO cycles ran 837, 933 and 937 MHz in turn (895, 901 and 959 at ss_cold +2%,
+   point 4). The rows judge only the mean frequency and the mean I/Q error, but the pattern will show as
+   spurs at the reference offset from the LO. Not judged by any row yet.

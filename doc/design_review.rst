@@ -204,8 +204,9 @@ The last column names the run that covers each case; where that run does not exi
      - blocking
      - Weak-inversion units and switches that drop at most 10 mV.
      - A dac_supply_shift row (code-63 current at 1.08 V against 1.32 V) at every corner, and the code-61 rows.
-       Both come with the current-fed DAC, which is not in this release. On its second cut (branch
-       current-fed) the dachead bench reads 1.42% at ss_hot and 4.98% at ss_cold, so the finding still holds.
+       Both come with the current-fed DAC, which is not in this release. On its second cut the dachead bench
+       read 1.42% at ss_hot and 4.98% at ss_cold. The third cut (branch current-fed, commit 6fa2d2f), with a
+       wider ring and deeper weak-inversion units, reads 0.14 to 0.67% at the four corners on nominal devices.
    * - RR2
      - A replica on vring that stops with inj_en moves the free-running frequency by about 6% between
        calibration and lock. A pull-up injecting from vdd pushes charge back into vring.
@@ -213,9 +214,9 @@ The last column names the run that covers each case; where that run does not exi
      - The reference buffer and the replica toggle in both modes, and inj_en gates only the injection devices.
        Injection is an NMOS to vss.
      - An injection_mode row (at most 0.3% shift) and main_function. The row comes with the current-fed pulse
-       generator, which is not in this release. On the second cut the injmode bench reads 0.0033% at tt, but
-       an NMOS alone did not pull the ring toward +2%, and the PMOS from vdd that does lifts vring by about 1%
-       and sets an I/Q offset of up to -5.8 degrees (design notes).
+       generator, which is not in this release. On the second cut the PMOS from vdd lifted vring and set a
+       constant I/Q offset of -3 to -4 degrees. The third cut replaces it with an NMOS follower from vdd, and
+       the injmode bench reads 0.001% at tt and 0.0037% at ss_cold (design notes).
    * - RR3
      - A DAC base of 56 gives a 1.46% step at code 0, and a base of 68 too small a current ratio.
      - major
@@ -231,4 +232,5 @@ The last column names the run that covers each case; where that run does not exi
      - The power budget left out the DAC current that is dumped at every code.
      - minor
      - Budget recounted at about 0.78 mW.
-     - The power row.
+     - The power row. On the current-fed core's third cut the whole IP read 1.094 mW at tt, point 4, so the
+       budget is exceeded there (design notes).

@@ -27,12 +27,15 @@ The ring in this release is the first circuit: its stages are starved by NMOS fe
 Its review found that it cannot hold the tuning range over the whole supply, temperature and passive range
 (design review CR1 to CR4), so the plan now feeds the ring from the DAC on its own supply node. That
 current-fed core runs on the schematic but does not meet its rows yet, so it is kept off main and is not
-judged by signoff. Its first cut is commit a7979fe (reverted by the next commit), and its second cut is
-commit e5f88e5 on the branch current-fed. The second cut still misses the DAC headroom row at the slow
-corners (the code-63 current moves 1.42% at ss_hot and 4.98% at ss_cold between 1.08 and 1.32 V, against
-1%), falls short of code 61 at ss_hot (875 and 449.6 MHz), and, fed from an ideal current, locks with up to
--5.8 degrees of I/Q error at -2%. The design notes ("Current-fed core, first cut" and "second cut") give the
-runs and causes, and signoff/pending lists the core with the rows that come with it.
+judged by signoff. Its third cut is on the branch current-fed (commit 6fa2d2f): a wider ring, injection by
+an NMOS pull-down and an NMOS follower on stage 3, larger band capacitors, deeper weak-inversion DAC units
+and a faster bias whose reference follows vring. On the schematic with nominal devices it holds the DAC
+headroom row and brackets both bands at ss_hot and ff_cold, and the whole IP (at commit c7e4a5e, one bias
+change earlier) locked every ±2% case run.
+It is not ready for main: the power row read 1.094 mW at tt against 1.0 mW, the I/Q error reached 2.998
+degrees at ss_cold +2%, the DAC takes up to 33 ns to settle after a code step where the lock decks' search
+waits 10 ns, and nothing has been run over mismatch. The design notes ("Current-fed core", first, second
+and third cut) give the runs and causes, and signoff/pending lists the core with the rows that come with it.
 
 ## Results
 
