@@ -558,3 +558,17 @@ Pulled every third cycle
    In lock at tt, point 4, the LO cycles ran 837, 933 and 937 MHz in turn (895, 901 and 959 at ss_cold +2%,
    point 4). The rows judge only the mean frequency and the mean I/Q error, but the pattern will show as
    spurs at the reference offset from the LO. Not judged by any row yet.
+
+Where the third cut's power goes
+   A scratch deck that gives each block its own supply source read 914 uA (1.097 mW) at tt, 1.2 V, high
+   band, code 48, locked at 900.6 MHz, close to the lock bench's 1.094 mW. The DAC draws 524 uA whatever the
+   code (439 into the ring, 20 into the pulse generator's replica and 65 dumped to vss at code 48, 203 dumped
+   at code 16), the bias 116 uA, the taps 96 uA, each mixer's LO buffers 67 uA, the pulse generator's
+   reference buffer, squarer and driver 33 uA, and the prescaler 5 uA. The three taps that drive nothing
+   (t1n, t3p and t3n) still draw 21 uA, because every self-biased tap input rests at its trip point. The
+   dump and those taps together come to about 0.10 mW, so the row needs both of them or cuts elsewhere in
+   the bias and the LO buffers, and a tap that is removed must leave an equal load on its ring node.
+   The replica's 20 uA from vring lowers the free-running frequency at code 48 from 965 to 937 MHz whenever
+   the reference runs, which the calibration sees, since it counts with the reference running. With the
+   ring stopped the tap outputs rest near mid-rail and each mixer's LO buffers draw 107 uA instead of about
+   70. Open.
