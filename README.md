@@ -90,6 +90,11 @@ the top run at ff_cold alone then takes 41 CPU minutes. Its time step is held by
 the d_cosim logic forces on the whole circuit, and the runs that would shorten it moved the figures (design
 notes, "Top run held to trtol 1"), so the CI time is still open.
 
+A later `.ci/run` on a clean clone at commit 4ddd2cd (the same circuits, with the decks' save lists fixed)
+ended in SIGNOFF OPEN with all 400 figures equal to the run above. It took 148 minutes and 651 CPU minutes,
+because four to six simulations of the current-fed core's work shared the 8 cores for its first 90 minutes.
+That is over the 120 minutes that CI allows, so it does not measure the design's CI time.
+
 ## Crossed corners
 
 `make crossed` runs tuning, startup (0.1 us ramp), ringstart (code 0, low band) and lock (points 1 and 4) once
