@@ -30,11 +30,11 @@ current-fed core runs on the schematic but does not meet its rows yet, so it is 
 judged by signoff. Its third cut is on the branch current-fed (commit 6fa2d2f): a wider ring, injection by
 an NMOS pull-down and an NMOS follower on stage 3, larger band capacitors, deeper weak-inversion DAC units
 and a faster bias whose reference follows vring. On the schematic with nominal devices it holds the DAC
-headroom row and brackets both bands at ss_hot and ff_cold, and the whole IP (at commit c7e4a5e, one bias
-change earlier) locked every ±2% case run.
-It is not ready for main: the power row read 1.094 mW at tt against 1.0 mW, the I/Q error reached 2.998
-degrees at ss_cold +2%, the DAC takes up to 33 ns to settle after a code step where the lock decks' search
-waits 10 ns, and nothing has been run over mismatch. The design notes ("Current-fed core", first, second
+headroom row and brackets both bands at ss_hot and ff_cold. Whole-IP lock runs at commit c7e4a5e (one bias
+change earlier, schematic) locked every ±2% case they tried. It is not ready for main: in those runs the
+power row read 1.094 mW at tt against 1.0 mW and the I/Q error reached 2.998 degrees at ss_cold +2%, the DAC
+at 6fa2d2f takes up to 33 ns to settle after a code step where the lock decks' search waits 10 ns, and
+nothing has been run over mismatch. The design notes ("Current-fed core", first, second
 and third cut) give the runs and causes, and signoff/pending lists the core with the rows that come with it.
 
 ## Results
