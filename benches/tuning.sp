@@ -5,7 +5,8 @@ Kedlo free-running frequency at codes 2 and 61 in both bands, and 32 for the spr
 .include $ROOT/spice/kedlo.spice
 
 vsupply vdd 0 {vdd}
-vrefsrc ref_src 0 0
+* the reference runs as in calibration, mid band, with injection off
+vrefsrc ref_src 0 pulse(0 {vdd} 0 50p 50p 3.48n 7.06n)
 rref ref_src ref_in 50
 vrfsrc rf_src 0 0
 rrf rf_src rf_in 50
@@ -31,7 +32,7 @@ cclk ref_clk 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xip.s0p xip.s0n
+save xip.t0p xip.s0p
 let vhigh = vdd
 let level = 0.5*vdd
 let top = 0.9*vdd
@@ -46,11 +47,13 @@ end
 foreach band 0 1
   if $band eq 0
     alter vband dc=0
+    alter @vrefsrc[pulse] = [ 0 $&vhigh 0 50p 50p 3.479n 7.059n ]
     set name = low
     set stop = 30n
     let cycles = 4
   else
     alter vband dc=$&vhigh
+    alter @vrefsrc[pulse] = [ 0 $&vhigh 0 50p 50p 1.715n 3.529n ]
     set name = high
     set stop = 17n
     let cycles = 5
@@ -67,23 +70,23 @@ foreach band 0 1
     end
     tran 20p $stop
 
-    * full swing twice before the window opens, and again inside it
+    * full swing at the restored tap twice before the window opens, and again inside it
     let t_top = -1
     let t_bottom = -1
     let t_start = -1
     let t_end = -1
     let last = 3 + cycles
-    meas tran t_top when v(xip.s0p)=$&top rise=2
-    meas tran t_bottom when v(xip.s0p)=$&bottom fall=2
-    meas tran t_start when v(xip.s0p)=$&level rise=3
-    meas tran t_end when v(xip.s0p)=$&level rise=$&last
+    meas tran t_top when v(xip.t0p)=$&top rise=2
+    meas tran t_bottom when v(xip.t0p)=$&bottom fall=2
+    meas tran t_start when v(xip.t0p)=$&level rise=3
+    meas tran t_end when v(xip.t0p)=$&level rise=$&last
     let ok = (t_top gt 0) and (t_bottom gt 0) and (t_start gt t_top) and (t_start gt t_bottom) and (t_end gt t_start)
     if ok
-      meas tran swing_max max v(xip.s0p) from=$&t_start to=$&t_end
-      meas tran swing_min min v(xip.s0p) from=$&t_start to=$&t_end
+      meas tran swing_max max v(xip.t0p) from=$&t_start to=$&t_end
+      meas tran swing_min min v(xip.t0p) from=$&t_start to=$&t_end
       let ok = (swing_max gt top) and (swing_min lt bottom)
     end
-    wrdata tuning_{$name}_code{$code}.txt v(xip.s0p) v(xip.s0n)
+    wrdata tuning_{$name}_code{$code}.txt v(xip.t0p) v(xip.s0p)
     if ok
       let mhz = cycles/(t_end - t_start)/1e6
       echo "{$name}_code{$code}_mhz = $&mhz"

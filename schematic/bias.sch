@@ -10,10 +10,10 @@ C {devices/iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
 C {devices/lab_pin.sym} -400 -860 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/opin.sym} -400 -820 0 0 {name=p3 lab=vbp}
 C {devices/lab_pin.sym} -400 -820 0 0 {name=l3 sig_type=std_logic lab=vbp}
-T {Weak-inversion beta multiplier (PTAT) plus V_GS/R branch (CTAT), summed into the unit-matched diode on vbp} -400 -1000 0 0 0.2 0.2 {}
+T {Weak-inversion beta multiplier (PTAT) plus V_GS/R branch (CTAT), summed on vbp by a loop that holds eight DAC units at that current} -400 -1000 0 0 0.2 0.2 {}
 T {PTAT core, K = 8} 0 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=Mp1
-l=2u
+l=8u
 w=4u
 ng=1
 m=1
@@ -24,9 +24,9 @@ C {devices/lab_pin.sym} 20 -830 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l5 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 20 -770 0 0 {name=l6 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 -800 0 0 {name=l7 sig_type=std_logic lab=vdd}
-T {long L, equal mirror} 40 -860 0 0 0.15 0.15 {}
+T {L = 8u for mirror sigma, equal mirror} 40 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=Mp2
-l=2u
+l=8u
 w=4u
 ng=1
 m=1
@@ -52,10 +52,10 @@ C {devices/lab_pin.sym} 20 -520 0 0 {name=l14 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {cascode equalises drain voltages} 40 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -350 0 0 {name=Mn1
-l=2u
-w=5u
-ng=1
-m=4
+l=4u
+w=20u
+ng=4
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 -380 0 0 {name=l16 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l17 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {weak inversion at 1.4 uA} 40 -410 0 0 0.15 0.15 {}
+T {weak inversion at 1.4 uA, L = 4u for the PTAT sigma. Fingers, not m: the kit gives m copies one shared mismatch draw of a single finger} 40 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -550 0 0 {name=Mc2
 l=1u
 w=5u
@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 420 -520 0 0 {name=l22 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 420 -550 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {cascode, wide for low V_GS} 440 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -350 0 0 {name=Mn2
-l=2u
-w=5u
-ng=1
-m=32
+l=4u
+w=160u
+ng=32
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -104,10 +104,11 @@ C {devices/lab_pin.sym} 420 -120 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {sets PTAT current, 37 kohm} 450 -210 0 0 0.15 0.15 {}
 T {In weak inversion the lv NMOS gains about 30% current for 0.4 V more drain voltage, even at L = 2u.
 Each NMOS on n1 therefore sits under a cascode, so XMn1, XMn2 and XMn7 see the same drain voltage.} 0 0 0 0 0.2 0.2 {}
-T {Mn7 count and XR2 length set the PTAT to CTAT ratio, and so the temperature slope of I_u times R.} 1200 0 0 0 0.2 0.2 {}
+T {XMp7 width and XR2 length set the PTAT to CTAT ratio, and so the temperature slope of the unit current.
+The ring runs faster when hot at a fixed current, so the current falls about 5% from -20 to 85 C.} 1200 0 0 0 0.2 0.2 {}
 T {Cascode gate} 800 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=Mpc
-l=2u
+l=8u
 w=4u
 ng=1
 m=1
@@ -120,8 +121,8 @@ C {devices/lab_pin.sym} 820 -770 0 0 {name=l32 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 820 -800 0 0 {name=l33 sig_type=std_logic lab=vdd}
 T {PTAT copy into the cascode diode} 840 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -550 0 0 {name=Mnc
-l=2u
-w=0.5u
+l=8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -131,10 +132,10 @@ C {devices/lab_pin.sym} 820 -580 0 0 {name=l34 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 780 -550 0 0 {name=l35 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 820 -520 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -550 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {narrow diode, about 0.16 V above the core V_GS} 840 -610 0 0 0.15 0.15 {}
+T {W/L 0.25 puts vcas about 0.2 V above the core V_GS, 16 um2 for its sigma} 840 -610 0 0 0.15 0.15 {}
 T {CTAT branch, V_GS/R2} 1200 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=Mp5
-l=2u
+l=8u
 w=4u
 ng=1
 m=1
@@ -148,9 +149,9 @@ C {devices/lab_pin.sym} 1220 -800 0 0 {name=l41 sig_type=std_logic lab=vdd}
 T {PTAT bias for XMn5} 1240 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=Mn5
 l=2u
-w=5u
-ng=1
-m=4
+w=20u
+ng=4
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -167,14 +168,14 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -580 0 0 {name=l46 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1620 -580 0 0 {name=l46 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 1580 -550 0 0 {name=l47 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 1620 -520 0 0 {name=l48 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 1620 -550 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {follower closes the V_GS/R2 loop} 1640 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R2
 w=0.5e-6
-l=80e-6
+l=63e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -183,38 +184,52 @@ m=1
 }
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l50 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 1620 -120 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {CTAT share, 41 kohm} 1650 -210 0 0 0.15 0.15 {}
+T {CTAT share, 32 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 C} 1650 -210 0 0 0.15 0.15 {}
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=Mc7
-l=1u
-w=5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
+l=8u
+w=6.8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -830 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 -800 0 0 {name=l131 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2020 -770 0 0 {name=l132 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2020 -800 0 0 {name=l133 sig_type=std_logic lab=vdd}
+T {1.7 times the core current, copied from the strong-inversion side} 2040 -860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=Mn7d
+l=8u
+w=4u
 ng=1
-m=2
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -580 0 0 {name=l52 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1980 -550 0 0 {name=l53 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2020 -520 0 0 {name=l54 sig_type=std_logic lab=a7}
+C {devices/lab_pin.sym} 2020 -580 0 0 {name=l52 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 1980 -550 0 0 {name=l53 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2020 -520 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -550 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {cascode as XMc2} 2040 -610 0 0 0.15 0.15 {}
+T {long diode, near strong inversion} 2040 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -350 0 0 {name=Mn7
-l=2u
-w=5u
+l=8u
+w=4u
 ng=1
-m=8
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -380 0 0 {name=l56 sig_type=std_logic lab=a7}
-C {devices/lab_pin.sym} 1980 -350 0 0 {name=l57 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2020 -380 0 0 {name=l56 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 1980 -350 0 0 {name=l57 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2020 -320 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -350 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {2 times the core current} 2040 -410 0 0 0.15 0.15 {}
-T {Output diode} 2400 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mo[15:0]
-l=8u
-w=1u
+T {matches XMn7d, L = 8u so r moving with vdd hardly matters} 2040 -410 0 0 0.15 0.15 {}
+T {A weak-inversion copy of n1 had 2% sigma, so the PTAT share leaves the core through XMp7 instead.} 2000 -1100 0 0 0.15 0.15 {}
+T {Output loop} 2400 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mo[7:0]
+l=0.7u
+w=14u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -222,11 +237,133 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -830 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 -800 0 0 {name=l61 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2420 -770 0 0 {name=l62 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2420 -770 0 0 {name=l62 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2420 -800 0 0 {name=l63 sig_type=std_logic lab=vdd}
-T {16 DAC units, 8 uA at tt} 2440 -860 0 0 0.15 0.15 {}
-T {Start-up} 2800 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -800 0 0 {name=Msu1
+T {eight DAC units, 18 uA at tt, 0.5% sigma} 2440 -860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=Mf
+l=1u
+w=1.9u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -580 0 0 {name=l64 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2380 -550 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -520 0 0 {name=l66 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 2420 -550 0 0 {name=l67 sig_type=std_logic lab=x}
+T {gate on vss, so x is one |V_GS| above ground, about 0.8 V, near vring. Width sets the supply shift: 1.6u gave -1.06% at ff_cold, -1.01% at ss_hot} 2440 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -350 0 0 {name=Md
+l=12u
+w=24u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -380 0 0 {name=l68 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 2380 -350 0 0 {name=l69 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 2420 -320 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -350 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {2:1 with XMm, strong inversion and long for ratio sigma} 2440 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -350 0 0 {name=Mm
+l=12u
+w=12u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -380 0 0 {name=l76 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 2780 -350 0 0 {name=l77 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 2820 -320 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 -350 0 0 {name=l79 sig_type=std_logic lab=vss}
+T {half of XMd, no cascode: at ss_cold m2 is only 0.33 V} 2840 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -800 0 0 {name=Mr
+l=6u
+w=12u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -830 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 -800 0 0 {name=l81 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 2820 -770 0 0 {name=l82 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 2820 -800 0 0 {name=l83 sig_type=std_logic lab=vdd}
+T {takes the 9 uA that XMn7 and XMn6 sink, strong inversion} 2840 -860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=Mq
+l=6u
+w=12u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -830 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3180 -800 0 0 {name=l85 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 3220 -770 0 0 {name=l86 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 3220 -800 0 0 {name=l87 sig_type=std_logic lab=vdd}
+T {matches XMr, reference into m2 against XMm} 3240 -860 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 -550 0 0 {name=Cm2
+model=cap_cmim
+w=41e-6
+l=41e-6
+m=4
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3200 -580 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3200 -520 0 0 {name=l137 sig_type=std_logic lab=m2}
+T {10 pF keeps the trim loop slow. With 3 pF a ring start left a 1% tail that took 300 ns} 3240 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1300 0 0 {name=Mq2
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -1330 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 -1300 0 0 {name=l139 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 3620 -1270 0 0 {name=l140 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3620 -1300 0 0 {name=l141 sig_type=std_logic lab=vdd}
+T {trim into vbp, 9 to 50 uA over the corners. Wide enough that m2 stays above 0.45 V for XMm} 3640 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1300 0 0 {name=Mfast
+l=0.25u
+w=400u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 -1330 0 0 {name=l142 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 -1270 0 0 {name=l144 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 4020 -1300 0 0 {name=l145 sig_type=std_logic lab=vdd}
+T {about 90 uA in weak inversion, 2.5 mS on vbp. Fingers of 10u: one 140u finger read V_th 0.64 V against 0.36 V} 4040 -1360 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3980 -1300 0 0 {name=l146 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1300 0 0 {name=Msink
+l=8u
+w=160u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4420 -1330 0 0 {name=l147 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 4380 -1300 0 0 {name=l148 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 4420 -1270 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4420 -1300 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {40 times XMn7d, carries XMfast and the trim} 4440 -1360 0 0 0.15 0.15 {}
+T {The DAC units see vdd - vring, about 0.15 V at 1.08 V, where the unit current still rises 4% a 100 mV.
+A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf holds one
+|V_GS| above ground. Half their current reaches m2 through XMd and XMm and meets the 9 uA that XMn7 and XMn6
+sink, copied by XMr and XMq. m2 integrates the difference on XCm2 and trims vbp through XMq2.
+When vring steps, the DAC units' C_gd kicks vbp (0.5 mV is 1.5% of the current). XMfast holds vbp
+at a low impedance, so the current is back within 0.3% about 30 ns after a ring start or a code step, and the
+trim loop is slow enough to see little of the kick. The fast path costs about 130 uA of supply current.} 2400 0 0 0 0.2 0.2 {}
+T {Fast path} 3600 -1500 0 0 0.2 0.2 {}
+T {Start-up} 3600 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -800 0 0 {name=Msu1
 l=40u
 w=0.15u
 ng=1
@@ -234,12 +371,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -830 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 -800 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 -770 0 0 {name=l66 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 2820 -800 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {weak pull-up, about 0.15 uA} 2840 -860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -550 0 0 {name=Msu2
+C {devices/lab_pin.sym} 3620 -830 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 -800 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 -770 0 0 {name=l90 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 3620 -800 0 0 {name=l91 sig_type=std_logic lab=vdd}
+T {weak pull-up, about 0.15 uA} 3640 -860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -550 0 0 {name=Msu2
 l=0.5u
 w=5u
 ng=1
@@ -247,12 +384,12 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -580 0 0 {name=l68 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 2780 -550 0 0 {name=l69 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 2820 -520 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 -550 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {pulls su low once XMn1 conducts} 2840 -610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -550 0 0 {name=Mstart
+C {devices/lab_pin.sym} 3620 -580 0 0 {name=l92 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 3580 -550 0 0 {name=l93 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 3620 -520 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 -550 0 0 {name=l95 sig_type=std_logic lab=vss}
+T {pulls su low once XMn1 conducts} 3640 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -550 0 0 {name=Mstart
 l=0.5u
 w=1u
 ng=1
@@ -260,57 +397,141 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3220 -580 0 0 {name=l72 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 3180 -550 0 0 {name=l73 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 3220 -520 0 0 {name=l74 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 3220 -550 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {injects into n1 until su falls} 3240 -610 0 0 0.15 0.15 {}
-T {Wire loads} 3600 -1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 -800 0 0 {name=C1
+C {devices/lab_pin.sym} 4020 -580 0 0 {name=l96 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 3980 -550 0 0 {name=l97 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 4020 -520 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 -550 0 0 {name=l99 sig_type=std_logic lab=vss}
+T {pulls np down against XMk until su falls} 4040 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -800 0 0 {name=Mk
+l=8u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 -830 0 0 {name=l118 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3980 -800 0 0 {name=l119 sig_type=std_logic lab=su_b}
+C {devices/lab_pin.sym} 4020 -770 0 0 {name=l120 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 4020 -800 0 0 {name=l121 sig_type=std_logic lab=vdd}
+T {holds np at vdd while su is high, weaker than XMstart} 4040 -860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=Msup
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -330 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l123 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 3620 -270 0 0 {name=l124 sig_type=std_logic lab=su_b}
+C {devices/lab_pin.sym} 3620 -300 0 0 {name=l125 sig_type=std_logic lab=vdd}
+T {small inverter on su} 3640 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -150 0 0 {name=Msun
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -180 0 0 {name=l126 sig_type=std_logic lab=su_b}
+C {devices/lab_pin.sym} 3580 -150 0 0 {name=l127 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 3620 -120 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 -150 0 0 {name=l129 sig_type=std_logic lab=vss}
+T {small inverter on su} 3640 -210 0 0 0.15 0.15 {}
+T {A weak-inversion beta multiplier leaves its zero state by itself when a fast supply ramp pulls np below vdd.
+XMk holds np at vdd while su is high, and XMstart, far stronger, pulls np down until the core runs and su falls.
+The core then starts through XMstart and not through leakage. Starting by injecting into n1 stalled for 16 us at ss_cold,
+because vcas stayed low and the cascodes blocked the current.} 3600 100 0 0 0.2 0.2 {}
+T {Wire loads} 4400 -1000 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4400 -800 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 3600 -830 0 0 {name=l76 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 3600 -770 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3720 -800 0 0 {name=C2
+C {devices/lab_pin.sym} 4400 -830 0 0 {name=l100 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 4400 -770 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4520 -800 0 0 {name=C2
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 3720 -830 0 0 {name=l78 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 3720 -770 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3840 -800 0 0 {name=C3
+C {devices/lab_pin.sym} 4520 -830 0 0 {name=l102 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 4520 -770 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4640 -800 0 0 {name=C3
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 3840 -830 0 0 {name=l80 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 3840 -770 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3960 -800 0 0 {name=C4
+C {devices/lab_pin.sym} 4640 -830 0 0 {name=l104 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 4640 -770 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4760 -800 0 0 {name=C4
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 3960 -830 0 0 {name=l82 sig_type=std_logic lab=d5}
-C {devices/lab_pin.sym} 3960 -770 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4080 -800 0 0 {name=C5
+C {devices/lab_pin.sym} 4760 -830 0 0 {name=l106 sig_type=std_logic lab=d5}
+C {devices/lab_pin.sym} 4760 -770 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4880 -800 0 0 {name=C5
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 4080 -830 0 0 {name=l84 sig_type=std_logic lab=g5}
-C {devices/lab_pin.sym} 4080 -770 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4200 -800 0 0 {name=C6
+C {devices/lab_pin.sym} 4880 -830 0 0 {name=l108 sig_type=std_logic lab=g5}
+C {devices/lab_pin.sym} 4880 -770 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5000 -800 0 0 {name=C6
 m=1
 value=30f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 4200 -830 0 0 {name=l86 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 4200 -770 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5000 -830 0 0 {name=l110 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 5000 -770 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5120 -800 0 0 {name=C7
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {devices/lab_pin.sym} 5120 -830 0 0 {name=l112 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 5120 -770 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5240 -800 0 0 {name=C8
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {devices/lab_pin.sym} 5240 -830 0 0 {name=l114 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 5240 -770 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5360 -800 0 0 {name=C9
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {devices/lab_pin.sym} 5360 -830 0 0 {name=l116 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 5360 -770 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5480 -800 0 0 {name=C10
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {devices/lab_pin.sym} 5480 -830 0 0 {name=l134 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 5480 -770 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5600 -800 0 0 {name=C11
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {devices/lab_pin.sym} 5600 -830 0 0 {name=l151 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 5600 -770 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {short local nets, vbp to the DAC edge} 4400 -880 0 0 0.15 0.15 {}

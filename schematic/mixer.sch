@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} -280 -90 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -320 -60 0 0 {name=l9 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} -280 -30 0 0 {name=l10 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -280 -60 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {tap load, same as every ring tap} -260 -120 0 0 0.15 0.15 {}
+T {small load on the restored tap} -260 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 60 0 0 {name=M2P
 l=0.13u
 w=0.5u
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} -280 30 0 0 {name=l12 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -320 60 0 0 {name=l13 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} -280 90 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 60 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {tap load, same as every ring tap} -260 0 0 0 0.15 0.15 {}
+T {half the PMOS} -260 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M3P
 l=0.13u
 w=1.2u
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} -280 310 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -320 340 0 0 {name=l39 sig_type=std_logic lab=lon}
 C {devices/lab_pin.sym} -280 370 0 0 {name=l40 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -280 340 0 0 {name=l41 sig_type=std_logic lab=vdd}
-T {tap load, same as every ring tap} -260 280 0 0 0.15 0.15 {}
+T {small load on the restored tap} -260 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 460 0 0 {name=M2N
 l=0.13u
 w=0.5u
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} -280 430 0 0 {name=l42 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -320 460 0 0 {name=l43 sig_type=std_logic lab=lon}
 C {devices/lab_pin.sym} -280 490 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 460 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {tap load, same as every ring tap} -260 400 0 0 0.15 0.15 {}
+T {half the PMOS} -260 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=M3N
 l=0.13u
 w=1.2u
@@ -329,3 +329,57 @@ lvs_ignore=open}
 C {devices/lab_pin.sym} 1400 1120 0 0 {name=l88 sig_type=std_logic lab=bbn}
 C {devices/lab_pin.sym} 1400 1180 0 0 {name=l89 sig_type=std_logic lab=vss}
 T {wire estimate} 1430 1090 0 0 0.15 0.15 {}
+T {Duty latch} 1800 -130 0 0 0.3 0.3 {}
+T {A weak cross-coupled pair on bp and bn makes each edge wait for the other phase, so the gate duty follows the crossing of the pair rather than one inverter's trip point. With the tap latch in the ring the gates run 48 to 51% at tt, ss_cold and ff_cold, where the plain chain gave 43% at ss_cold.} 1800 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 40 0 0 {name=MXP
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 10 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 40 0 0 {name=l91 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l92 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1820 40 0 0 {name=l93 sig_type=std_logic lab=vdd}
+T {half of M3P. A pair on the gate nodes at half of M5P cost 50 uW at ss_cold.} 1840 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MXN
+l=0.13u
+w=0.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l94 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1780 160 0 0 {name=l95 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1820 190 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 160 0 0 {name=l97 sig_type=std_logic lab=vss}
+T {half of M4P} 1840 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 340 0 0 {name=MXPN
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 310 0 0 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 340 0 0 {name=l99 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l100 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1820 340 0 0 {name=l101 sig_type=std_logic lab=vdd}
+T {as MXP} 1840 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MXNN
+l=0.13u
+w=0.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l102 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1780 460 0 0 {name=l103 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1820 490 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 460 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {as MXN} 1840 500 0 0 0.15 0.15 {}
