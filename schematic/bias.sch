@@ -229,7 +229,7 @@ T {A weak-inversion copy of n1 had 2% sigma, so the PTAT share leaves the core t
 T {Output loop} 2400 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mo[7:0]
 l=0.7u
-w=14u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} -400 -540 0 0 {name=l10 sig_type=std_logic lab=vring}
 T {Base, 62 units} 0 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=Mbase[61:0]
 l=0.7u
-w=14u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -37,12 +37,12 @@ C {devices/lab_pin.sym} 20 -830 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l12 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -770 0 0 {name=l13 sig_type=std_logic lab=vring}
 C {devices/lab_pin.sym} 20 -800 0 0 {name=l14 sig_type=std_logic lab=vdd}
-T {W/L 20 for weak inversion at 2 uA, so it saturates in the 0.15 V left under vring at 1.08 V.
-About 10 um2 for 1.5% unit sigma. Base 62 keeps the code-0 step near 0.82/62 and I(61)/I(2) at 1.92.} 40 -880 0 0 0.15 0.15 {}
+T {W/L 29 puts the unit deep in weak inversion, so it saturates in the 0.15 V left under vring at 1.08 V.
+At 14 um the code-63 current moved more than 1% between 1.08 and 1.32 V at ss_hot. 14 um2 for about 1.3% unit sigma. Base 62 keeps the code-0 step near 0.82/62 and I(61)/I(2) at 1.92.} 40 -880 0 0 0.15 0.15 {}
 T {Bit 0, 1 unit} 500 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=Mu0
 l=0.7u
-w=14u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -108,7 +108,7 @@ T {minimum, static code} 540 -210 0 0 0.15 0.15 {}
 T {Bit 1, 2 units} 1000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=Mu1
 l=0.7u
-w=28u
+w=40u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -174,7 +174,7 @@ T {minimum, static code} 1040 -210 0 0 0.15 0.15 {}
 T {Bit 2, 4 units} 1500 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=Mu2[3:0]
 l=0.7u
-w=14u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -240,7 +240,7 @@ T {minimum, static code} 1540 -210 0 0 0.15 0.15 {}
 T {Bit 3, 8 units} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mu3[7:0]
 l=0.7u
-w=14u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -306,7 +306,7 @@ T {minimum, static code} 2040 -210 0 0 0.15 0.15 {}
 T {Bit 4, 16 units} 2500 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=Mu4[15:0]
 l=0.7u
-w=14u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -372,7 +372,7 @@ T {minimum, static code} 2540 -210 0 0 0.15 0.15 {}
 T {Bit 5, 32 units} 3000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -800 0 0 {name=Mu5[31:0]
 l=0.7u
-w=14u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
