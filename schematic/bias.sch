@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1620 -550 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {follower closes the V_GS/R2 loop} 1640 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R2
 w=0.5e-6
-l=63e-6
+l=130e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -184,12 +184,12 @@ m=1
 }
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l50 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 1620 -120 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {CTAT share, 32 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 C} 1650 -210 0 0 0.15 0.15 {}
+T {CTAT share, 45 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 C} 1650 -210 0 0 0.15 0.15 {}
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
 l=8u
-w=6.8u
-ng=2
+w=7.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 2020 -830 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -800 0 0 {name=l131 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 2020 -770 0 0 {name=l132 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2020 -800 0 0 {name=l133 sig_type=std_logic lab=vdd}
-T {1.7 times the core current, copied from the strong-inversion side} 2040 -860 0 0 0.15 0.15 {}
+T {1.2 times the core current, copied from the strong-inversion side} 2040 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=Mn7d
 l=8u
 w=4u
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 2020 -350 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {matches XMn7d, L = 8u so r moving with vdd hardly matters} 2040 -410 0 0 0.15 0.15 {}
 T {A weak-inversion copy of n1 had 2% sigma, so the PTAT share leaves the core through XMp7 instead.} 2000 -1100 0 0 0.15 0.15 {}
 T {Output loop} 2400 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mo[7:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mo[5:0]
 l=0.7u
 w=20u
 ng=1
@@ -239,10 +239,10 @@ C {devices/lab_pin.sym} 2420 -830 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 -800 0 0 {name=l61 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2420 -770 0 0 {name=l62 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2420 -800 0 0 {name=l63 sig_type=std_logic lab=vdd}
-T {eight DAC units, 18 uA at tt, 0.5% sigma} 2440 -860 0 0 0.15 0.15 {}
+T {six DAC units, 25 uA at tt, 0.6% sigma} 2440 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=Mf
 l=1u
-w=1.9u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -265,10 +265,10 @@ C {devices/lab_pin.sym} 2420 -380 0 0 {name=l68 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 2380 -350 0 0 {name=l69 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 2420 -320 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -350 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {2:1 with XMm, strong inversion and long for ratio sigma} 2440 -410 0 0 0.15 0.15 {}
+T {4:1 with XMm, strong inversion and long for ratio sigma} 2440 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -350 0 0 {name=Mm
 l=12u
-w=12u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 2820 -380 0 0 {name=l76 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 2780 -350 0 0 {name=l77 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 2820 -320 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -350 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {half of XMd, no cascode: at ss_cold m2 is only 0.33 V} 2840 -410 0 0 0.15 0.15 {}
+T {a quarter of XMd, no cascode: at ss_cold m2 is only 0.33 V} 2840 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -800 0 0 {name=Mr
 l=6u
 w=12u
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 2820 -830 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 -800 0 0 {name=l81 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 2820 -770 0 0 {name=l82 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 2820 -800 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {takes the 9 uA that XMn7 and XMn6 sink, strong inversion} 2840 -860 0 0 0.15 0.15 {}
+T {takes the 6 uA that XMn7 and XMn6 sink, strong inversion} 2840 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=Mq
 l=6u
 w=12u
@@ -329,9 +329,9 @@ C {devices/lab_pin.sym} 3620 -1270 0 0 {name=l140 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3620 -1300 0 0 {name=l141 sig_type=std_logic lab=vdd}
 T {trim into vbp, 9 to 50 uA over the corners. Wide enough that m2 stays above 0.45 V for XMm} 3640 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1300 0 0 {name=Mfast
-l=0.25u
-w=400u
-ng=40
+l=0.7u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -339,12 +339,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 4020 -1330 0 0 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4020 -1270 0 0 {name=l144 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 4020 -1300 0 0 {name=l145 sig_type=std_logic lab=vdd}
-T {about 90 uA in weak inversion, 2.5 mS on vbp. Fingers of 10u: one 140u finger read V_th 0.64 V against 0.36 V} 4040 -1360 0 0 0.15 0.15 {}
+T {five units of density at the DAC units' own length, so its share tracks them over the corners} 4040 -1360 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3980 -1300 0 0 {name=l146 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1300 0 0 {name=Msink
 l=8u
-w=160u
-ng=40
+w=40u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 4420 -1330 0 0 {name=l147 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 4380 -1300 0 0 {name=l148 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 4420 -1270 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 -1300 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {40 times XMn7d, carries XMfast and the trim} 4440 -1360 0 0 0.15 0.15 {}
+T {10 times XMn7d, carries XMfast and the trim} 4440 -1360 0 0 0.15 0.15 {}
 T {The DAC units see vdd - vring, about 0.15 V at 1.08 V, where the unit current still rises 4% a 100 mV.
 A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf holds one
 |V_GS| above ground. Half their current reaches m2 through XMd and XMm and meets the 9 uA that XMn7 and XMn6
