@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1620 -550 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {follower closes the V_GS/R2 loop} 1640 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R2
 w=0.5e-6
-l=130e-6
+l=143e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -188,7 +188,7 @@ T {CTAT share, 45 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
 l=8u
-w=7.5u
+w=6.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 3620 -1300 0 0 {name=l141 sig_type=std_logic lab=vdd}
 T {trim into vbp, 9 to 50 uA over the corners. Wide enough that m2 stays above 0.45 V for XMm} 3640 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1300 0 0 {name=Mfast
 l=0.7u
-w=40u
+w=36u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -343,8 +343,8 @@ T {five units of density at the DAC units' own length, so its share tracks them 
 C {devices/lab_pin.sym} 3980 -1300 0 0 {name=l146 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1300 0 0 {name=Msink
 l=8u
-w=40u
-ng=10
+w=36u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 4420 -1330 0 0 {name=l147 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 4380 -1300 0 0 {name=l148 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 4420 -1270 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 -1300 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {10 times XMn7d, carries XMfast and the trim} 4440 -1360 0 0 0.15 0.15 {}
+T {9 times XMn7d, carries XMfast and the trim} 4440 -1360 0 0 0.15 0.15 {}
 T {The DAC units see vdd - vring, about 0.15 V at 1.08 V, where the unit current still rises 4% a 100 mV.
 A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf holds one
 |V_GS| above ground. Half their current reaches m2 through XMd and XMm and meets the 9 uA that XMn7 and XMn6
