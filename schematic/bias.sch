@@ -160,6 +160,16 @@ C {devices/lab_pin.sym} 1180 -350 0 0 {name=l43 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 1220 -320 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -350 0 0 {name=l45 sig_type=std_logic lab=vss}
 T {same density as XMn1} 1240 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -800 0 0 {name=Cd5
+model=cap_cmim
+w=18e-6
+l=18e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1400 -830 0 0 {name=l175 sig_type=std_logic lab=d5}
+C {devices/lab_pin.sym} 1400 -770 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {0.5 pF dominant pole of the V_GS/R2 loop, which had 25 degrees at 160 MHz without it} 1430 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -550 0 0 {name=Mn6
 l=1u
 w=5u
@@ -323,37 +333,123 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -1330 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 -1330 0 0 {name=l138 sig_type=std_logic lab=qs}
 C {devices/lab_pin.sym} 3580 -1300 0 0 {name=l139 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 3620 -1270 0 0 {name=l140 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3620 -1270 0 0 {name=l140 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 3620 -1300 0 0 {name=l141 sig_type=std_logic lab=vdd}
 T {trim into vbp, 9 to 50 uA over the corners. Wide enough that m2 stays above 0.45 V for XMm} 3640 -1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1300 0 0 {name=Mfast
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1300 0 0 {name=Ma
 l=0.7u
-w=36u
-ng=4
+w=40u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4020 -1330 0 0 {name=l142 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4020 -1270 0 0 {name=l144 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 4020 -1270 0 0 {name=l144 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 4020 -1300 0 0 {name=l145 sig_type=std_logic lab=vdd}
-T {five units of density at the DAC units' own length, so its share tracks them over the corners} 4040 -1360 0 0 0.15 0.15 {}
+T {two DAC units, gain stage} 4040 -1360 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3980 -1300 0 0 {name=l146 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1300 0 0 {name=Msink
-l=8u
-w=36u
-ng=9
+l=2u
+w=21u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4420 -1330 0 0 {name=l147 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 4380 -1300 0 0 {name=l148 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 4420 -1330 0 0 {name=l147 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 4380 -1300 0 0 {name=l148 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 4420 -1270 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 -1300 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {9 times XMn7d, carries XMfast and the trim} 4440 -1360 0 0 0.15 0.15 {}
+T {1.75 times XMnr, from the flat reference} 4440 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4800 -1300 0 0 {name=Ra
+w=0.5e-6
+l=39e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 4800 -1330 0 0 {name=l153 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 4800 -1270 0 0 {name=l154 sig_type=std_logic lab=ac}
+T {20 kohm sets the fast loop's gain near 5} 4830 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 5100 -1300 0 0 {name=Ca
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 -1330 0 0 {name=l155 sig_type=std_logic lab=ac}
+C {devices/lab_pin.sym} 5100 -1270 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {1 pF, so Ra carries no DC current} 5130 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -1300 0 0 {name=Mfol
+l=0.13u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5420 -1330 0 0 {name=l157 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 5380 -1300 0 0 {name=l158 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 5420 -1270 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5420 -1300 0 0 {name=l160 sig_type=std_logic lab=vbp}
+T {follower onto vbp, short for a small load on a} 5440 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -1300 0 0 {name=Mfu
+l=6u
+w=24u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5820 -1330 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5780 -1300 0 0 {name=l162 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 5820 -1270 0 0 {name=l163 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 5820 -1300 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {twice XMr, the follower's current} 5840 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6200 -1300 0 0 {name=Mpr
+l=6u
+w=12u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6220 -1330 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6180 -1300 0 0 {name=l166 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 6220 -1270 0 0 {name=l167 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 6220 -1300 0 0 {name=l168 sig_type=std_logic lab=vdd}
+T {matches XMr} 6240 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -1300 0 0 {name=Mnr
+l=2u
+w=12u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6620 -1330 0 0 {name=l169 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 6580 -1300 0 0 {name=l170 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 6620 -1270 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6620 -1300 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {flat NMOS reference for XMsink} 6640 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3300 -1300 0 0 {name=Rq
+w=0.5e-6
+l=80e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 3300 -1330 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3300 -1270 0 0 {name=l174 sig_type=std_logic lab=qs}
+T {41 kohm degenerates the trim} 3330 -1360 0 0 0.15 0.15 {}
 T {The DAC units see vdd - vring, about 0.15 V at 1.08 V, where the unit current still rises 4% a 100 mV.
 A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf holds one
 |V_GS| above ground. Half their current reaches m2 through XMd and XMm and meets the 9 uA that XMn7 and XMn6
