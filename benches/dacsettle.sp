@@ -1,5 +1,5 @@
-Kedlo DAC current settling into the running ring, from the ring's start and after a 32-code step
-.param step_ns = 200 stop_ns = 350
+Kedlo DAC current settling into the running ring, from the ring's start and after a one-LSB step
+.param step_ns = 250 stop_ns = 400
 .csparam supply = {vdd}
 .csparam step_at = {step_ns*1e-9}
 .csparam stop_at = {stop_ns*1e-9}
@@ -13,14 +13,19 @@ vinj inj_en 0 0
 vdiv div_en 0 0
 vband band 0 {vdd}
 
-* code 16 from the start, code 48 from step_ns: only bit 5 moves, 32 units from the dump to vring
+* code 31 from the start, code 32 from step_ns: the one-LSB step that moves every switch
 vcode5 code5_source 0 pwl(0 0 {step_ns*1n} 0 {step_ns*1n + 0.1n} {vdd})
 rcode5 code5_source code5 1k
-vcode4 code4 0 {vdd}
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+vcode4 code4_source 0 pwl(0 {vdd} {step_ns*1n} {vdd} {step_ns*1n + 0.1n} 0)
+rcode4 code4_source code4 1k
+vcode3 code3_source 0 pwl(0 {vdd} {step_ns*1n} {vdd} {step_ns*1n + 0.1n} 0)
+rcode3 code3_source code3 1k
+vcode2 code2_source 0 pwl(0 {vdd} {step_ns*1n} {vdd} {step_ns*1n + 0.1n} 0)
+rcode2 code2_source code2 1k
+vcode1 code1_source 0 pwl(0 {vdd} {step_ns*1n} {vdd} {step_ns*1n + 0.1n} 0)
+rcode1 code1_source code1 1k
+vcode0 code0_source 0 pwl(0 {vdd} {step_ns*1n} {vdd} {step_ns*1n + 0.1n} 0)
+rcode0 code0_source code0 1k
 
 * core, leaf by leaf so that a 0 V source senses the DAC current
 xbias vdd 0 vbp bias
@@ -77,7 +82,7 @@ while done = 0
   end
 end
 
-* final values over the last 20 ns of each phase, then the last cycle outside 0.3%
+* final values over the last 20 ns of each phase, then the last cycle outside 0.1%
 let before_start = step_at - 20e-9
 let after_start = stop_at - 20e-9
 meas tran final_start avg vdac_sense#branch from=$&before_start to=$&step_at
@@ -96,7 +101,7 @@ if count > 20
     let t_end = cycle_end[index]
     if t_end < step_at
       let error = 100*(cycle_current[index] - final_start)/final_start
-      if abs(error) > 0.3
+      if abs(error) > 0.1
         let start_settle_ns = t_end*1e9
       end
       if abs(error) > abs(peak_start_pct)
@@ -105,7 +110,7 @@ if count > 20
     else
       let error = 100*(cycle_current[index] - final_step)/final_step
       if t_end > step_at + 2e-9
-        if abs(error) > 0.3
+        if abs(error) > 0.1
           let step_settle_ns = (t_end - step_at)*1e9
         end
         if abs(error) > abs(peak_step_pct)
@@ -117,11 +122,11 @@ if count > 20
   end
 end
 let cycle_count = count
-let current_16_ua = 1e6*final_start
-let current_48_ua = 1e6*final_step
+let current_31_ua = 1e6*final_start
+let current_32_ua = 1e6*final_step
 echo cycle_count = $&cycle_count
-echo current_16_ua = $&current_16_ua
-echo current_48_ua = $&current_48_ua
+echo current_31_ua = $&current_31_ua
+echo current_32_ua = $&current_32_ua
 echo peak_start_pct = $&peak_start_pct
 echo peak_step_pct = $&peak_step_pct
 echo start_settle_ns = $&start_settle_ns

@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 1620 -550 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {follower closes the V_GS/R2 loop} 1640 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R2
 w=0.5e-6
-l=143e-6
+l=150e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -198,7 +198,7 @@ T {CTAT share, 45 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
 l=8u
-w=6.8u
+w=6.47u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 2420 -800 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {six DAC units, 25 uA at tt, 0.6% sigma} 2440 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=Mf
 l=1u
-w=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
