@@ -9,7 +9,7 @@ LEAVES := bias dac ring band_bank pulse_gen prescaler mixer
 NETLISTS := $(LEAVES:%=build/spice/%.spice) $(LEAVES:%=build/lvs/%.spice)
 RTL := rtl/kedlo_cal.sv
 
-.PHONY: all netlists rtl lo check test signoff spread crossed iq-mismatch tempco clean
+.PHONY: all netlists rtl lo check test signoff spread crossed iq-mismatch iq-sweep tempco clean
 
 all: netlists rtl
 
@@ -67,6 +67,11 @@ crossed: all
 SAMPLES ?= 20
 iq-mismatch: all
 	$(PYTHON) -m kedlo.iq_mismatch -j $(JOBS) --samples $(SAMPLES)
+
+# lock range at offsets of -2 to 2% in 0.5% steps, ss_cold point 4 and ff_cold point 1; SWEEP_JOBS ngspice runs at a time
+SWEEP_JOBS ?= 2
+iq-sweep: all
+	$(PYTHON) -m kedlo.iq_sweep -j $(SWEEP_JOBS)
 
 # code-32 frequency at -20, 27 and 85 C, tt
 tempco: all

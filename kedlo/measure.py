@@ -120,8 +120,8 @@ def error_ppm(measured, target):
     return (measured - target) / target * 1e6
 
 
-def mean_phase_deg(time, reference, lagging, vdd, start, cycles, before=3):
-    """Mean phase by which `lagging` trails `reference`, in degrees, 0 to 360."""
+def cycle_phases_deg(time, reference, lagging, vdd, start, cycles, before=3):
+    """Phase by which `lagging` trails `reference` in each cycle of the window, in degrees."""
     edges = window_edges(time, reference, vdd, start, cycles, before)
     low, high = swing_thresholds(vdd)
     other = crossings(time, lagging, low, high, "rise")
@@ -131,16 +131,46 @@ def mean_phase_deg(time, reference, lagging, vdd, start, cycles, before=3):
         if len(following) == 0:
             raise MeasurementError("lagging signal stops inside the window")
         phases.append(360.0 * (following[0] - first) / (second - first))
-    # average on the circle so that 359 and 1 degree give 0
+    return np.array(phases)
+
+
+def circular_mean_deg(phases):
+    """Mean on the circle, 0 to 360, so that 359 and 1 degree give 0."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) == 0:
+        raise MeasurementError("no phases to average")
     angles = np.radians(phases)
     mean = math.degrees(math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))))
     return mean % 360.0
 
 
+def quadrature_error_deg(phase):
+    """Signed error of a phase against 90 degrees, -180 to 180."""
+    return (phase - 90.0 + 180.0) % 360.0 - 180.0
+
+
+def mean_phase_deg(time, reference, lagging, vdd, start, cycles, before=3):
+    """Mean phase by which `lagging` trails `reference`, in degrees, 0 to 360."""
+    return circular_mean_deg(cycle_phases_deg(time, reference, lagging, vdd, start, cycles, before))
+
+
 def iq_error_deg(time, in_phase, quadrature, vdd, start, cycles, before=3):
     """Signed error of Q trailing I by 90 degrees."""
-    phase = mean_phase_deg(time, in_phase, quadrature, vdd, start, cycles, before)
-    return (phase - 90.0 + 180.0) % 360.0 - 180.0
+    return quadrature_error_deg(mean_phase_deg(time, in_phase, quadrature, vdd, start, cycles, before))
+
+
+def halves(values):
+    """First and second half of an even number of per-cycle values."""
+    values = np.asarray(values)
+    if len(values) < 2 or len(values) % 2:
+        raise MeasurementError(f"{len(values)} cycles do not split into two equal halves")
+    middle = len(values) // 2
+    return values[:middle], values[middle:]
+
+
+def half_difference_deg(first, second):
+    """Magnitude of the difference of two angles in degrees, on the circle."""
+    return abs((second - first + 180.0) % 360.0 - 180.0)
 
 
 def tone_amplitude(time, signal, frequency, start, stop):

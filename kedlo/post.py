@@ -74,7 +74,15 @@ def locked_figures(folder):
     edges = measure.window_edges(time, lo_i, vdd, start, WINDOW_CYCLES)
     frequency = WINDOW_CYCLES / (edges[-1] - edges[0])
     error = measure.error_ppm(frequency, target)
-    iq = measure.iq_error_deg(time, lo_i, lo_q, vdd, start, WINDOW_CYCLES)
+    phases = measure.cycle_phases_deg(time, lo_i, lo_q, vdd, start, WINDOW_CYCLES)
+    iq = measure.quadrature_error_deg(measure.circular_mean_deg(phases))
+
+    # halves of 51 cycles, 17 reference periods each; a lock still pulling in shows as a difference
+    middle = WINDOW_CYCLES // 2
+    half_errors = [measure.error_ppm(middle / (edges[middle] - edges[0]), target),
+                   measure.error_ppm(middle / (edges[-1] - edges[middle]), target)]
+    half_iq = [measure.quadrature_error_deg(measure.circular_mean_deg(half))
+               for half in measure.halves(phases)]
 
     # one IF period from the start of the window
     fit_start = edges[0]
@@ -94,6 +102,11 @@ def locked_figures(folder):
         "signed_error_ppm": error,
         "iq_error_deg": abs(iq),
         "signed_iq_error_deg": iq,
+        "error_half1_ppm": half_errors[0],
+        "error_half2_ppm": half_errors[1],
+        "iq_half1_deg": half_iq[0],
+        "iq_half2_deg": half_iq[1],
+        "iq_settle_deg": measure.half_difference_deg(*half_iq),
         "gain_i_db": gains[0],
         "gain_q_db": gains[1],
         "power_mw": power * 1e3,
@@ -106,10 +119,17 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def report_halves(figures):
+    """Signed figures of each half of the window, and the I/Q difference between them."""
+    for name in ("error_half1_ppm", "error_half2_ppm", "iq_half1_deg", "iq_half2_deg", "iq_settle_deg"):
+        report(name, figures[name])
+
+
 def post_lock(folder):
     figures = locked_figures(folder)
     report("error_ppm", figures["error_ppm"])
     report("iq_error_deg", figures["iq_error_deg"])
+    report_halves(figures)
     report("gain_db", figures["gain_i_db"])
     report("gain_db", figures["gain_q_db"])
     report("power_mw", figures["power_mw"])
@@ -123,6 +143,8 @@ def post_lockrange(folder):
     figures = locked_figures(folder)
     report("error_ppm", figures["error_ppm"])
     report("iq_error_deg", figures["iq_error_deg"])
+    report_halves(figures)
+    report("signed_iq_error_deg", figures["signed_iq_error_deg"])
     print(f"signed error {figures['signed_error_ppm']:.3f} ppm, code {figures['code']:.0f}, "
           f"free-running {figures['free_mhz']:.3f} MHz")
 

@@ -10,7 +10,7 @@ VDD = 1.2
 
 
 def clock(time, frequency, lag_deg=0.0):
-    angle = 2 * math.pi * frequency * time - math.radians(lag_deg)
+    angle = 2 * math.pi * frequency * time - np.radians(lag_deg)
     return np.clip(VDD / 2 + 0.8 * VDD * np.sin(angle), 0.0, VDD)
 
 
@@ -24,8 +24,11 @@ def write_run(folder, stem, columns, setup):
 
 
 def locked_run(folder, lo=900.09e6, lag=92.0, baseband=0.5, rf=0.25, current=-0.5e-3):
+    """A locked run; lag is Q's lag in degrees, or a function of time giving it."""
     time = np.arange(0, 420e-9, 4e-12)
     target = 900e6
+    if callable(lag):
+        lag = lag(time)
     tone = baseband / 2 * np.sin(2 * math.pi * 10e6 * time)
     write_run(folder, "lock", {
         "time": time,
@@ -54,6 +57,126 @@ def test_locked_figures_signs(tmp_path):
     assert figures["error_ppm"] == pytest.approx(100.0, abs=1.0)
     assert figures["signed_iq_error_deg"] == pytest.approx(-2.0, abs=0.05)
     assert figures["gain_q_db"] == pytest.approx(-6.02, abs=0.05)
+
+
+LOCKED_LO = 900.09e6
+
+
+def window_edge(number, lo=LOCKED_LO):
+    """Time of the I rising edge that is cycle NUMBER of the window (from 200 ns after lock_start)."""
+    first = math.ceil(210e-9 * lo)
+    return (first + number) / lo
+
+
+def test_settled_phase_gives_equal_halves(tmp_path):
+    locked_run(tmp_path, lag=92.0)
+    figures = post.locked_figures(tmp_path)
+    assert figures["iq_half1_deg"] == pytest.approx(2.0, abs=0.05)
+    assert figures["iq_half2_deg"] == pytest.approx(2.0, abs=0.05)
+    assert figures["iq_settle_deg"] < 0.02
+    assert figures["error_half1_ppm"] == pytest.approx(100.0, abs=2.0)
+    assert figures["error_half2_ppm"] == pytest.approx(100.0, abs=2.0)
+
+
+@pytest.mark.parametrize("drift_deg", [0.6, -0.6])
+def test_drifting_phase_gives_the_difference_of_the_halves(tmp_path, drift_deg):
+    # Q lags 91 degrees at the window start and drifts by drift_deg every 51 cycles, so the half means
+    # are drift_deg apart and the whole window reads 1 + drift_deg
+    start = window_edge(0)
+    rate = drift_deg * LOCKED_LO / 51
+    locked_run(tmp_path, lag=lambda time: 91.0 + rate * (time - start))
+    figures = post.locked_figures(tmp_path)
+    assert figures["iq_half2_deg"] - figures["iq_half1_deg"] == pytest.approx(drift_deg, abs=0.03)
+    assert figures["iq_settle_deg"] == pytest.approx(0.6, abs=0.03)
+    assert figures["signed_iq_error_deg"] == pytest.approx(1.0 + drift_deg, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(92.0, 90.5), (90.5, 92.0)])
+def test_swapped_halves_give_the_same_difference(tmp_path, first, second):
+    # the step sits a tenth of a period before the middle edge, between two Q edges
+    middle = window_edge(51) - 0.1 / LOCKED_LO
+    locked_run(tmp_path, lag=lambda time: np.where(time < middle, first, second))
+    figures = post.locked_figures(tmp_path)
+    assert figures["iq_half1_deg"] == pytest.approx(first - 90.0, abs=0.05)
+    assert figures["iq_half2_deg"] == pytest.approx(second - 90.0, abs=0.05)
+    assert figures["iq_settle_deg"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_halves_across_zero_degrees(tmp_path):
+    # 89.9 and 90.1 degrees: a difference of 0.2, whatever the wrap of the error
+    middle = window_edge(51) - 0.1 / LOCKED_LO
+    locked_run(tmp_path, lag=lambda time: np.where(time < middle, 89.9, 90.1))
+    figures = post.locked_figures(tmp_path)
+    assert figures["iq_settle_deg"] == pytest.approx(0.2, abs=0.03)
+
+
+def test_frequency_of_each_half(tmp_path):
+    # the LO runs 300 ppm fast in the first half and on target in the second
+    middle = window_edge(51, lo=900e6 * 1.0003)
+    time = np.arange(0, 420e-9, 4e-12)
+    frequency = np.where(time < middle, 900e6 * 1.0003, 900e6)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    locked_run(tmp_path)
+    lines = (tmp_path / "lock.dat").read_text().splitlines()
+    header = lines[0].split()
+    columns = {name: np.array([float(line.split()[index]) for line in lines[1:]])
+               for index, name in enumerate(header)}
+    columns["v(xk.xmixi.gp)"] = np.clip(VDD / 2 + 0.8 * VDD * np.sin(2 * math.pi * phase), 0.0, VDD)
+    columns["v(xk.xmixq.gp)"] = np.clip(VDD / 2 + 0.8 * VDD * np.sin(2 * math.pi * phase - math.pi / 2),
+                                        0.0, VDD)
+    write_run(tmp_path, "lock", columns, {"vdd": VDD, "lo_target": 900e6, "lock_start": 10e-9,
+                                          "code": 20, "free_code": 901e6})
+    figures = post.locked_figures(tmp_path)
+    assert figures["error_half1_ppm"] == pytest.approx(300.0, abs=5.0)
+    assert figures["error_half2_ppm"] == pytest.approx(0.0, abs=5.0)
+
+
+def test_quadrature_missing_fails(tmp_path):
+    locked_run(tmp_path)
+    lines = (tmp_path / "lock.dat").read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "v(xk.xmixq.gp)"]
+    text = [" ".join(line.split()[index] for index in keep) for line in lines]
+    (tmp_path / "lock.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasurementError):
+        post.locked_figures(tmp_path)
+
+
+def test_quadrature_stopping_in_the_second_half_fails(tmp_path):
+    locked_run(tmp_path)
+    lines = (tmp_path / "lock.dat").read_text().splitlines()
+    column = lines[0].split().index("v(xk.xmixq.gp)")
+    stop = window_edge(60)
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if float(fields[0]) > stop:
+            fields[column] = "0.0"
+        rows.append(" ".join(fields))
+    (tmp_path / "lock.dat").write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(MeasurementError):
+        post.locked_figures(tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    locked_run(tmp_path)
+    lines = (tmp_path / "lock.dat").read_text().splitlines()
+    fields = lines[4000].split()
+    fields[2] = "garbage"
+    lines[4000] = " ".join(fields)
+    (tmp_path / "lock.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.locked_figures(tmp_path)
+
+
+def test_lockrange_prints_the_half_figures(tmp_path, monkeypatch, capsys):
+    locked_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["lockrange"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for name in ("iq_half1_deg", "iq_half2_deg", "iq_settle_deg", "error_half1_ppm", "error_half2_ppm"):
+        assert name in printed
+    assert float(printed["iq_settle_deg"]) < 0.02
 
 
 def test_missing_setup_fails(tmp_path):
