@@ -53,7 +53,8 @@ def table(results):
 def main():
     run()
     results = {corner: read_corner(corner) for corner in CORNERS}
-    print("Free-running frequency in MHz, schematic, nominal devices (no mismatch)")
+    print("Free-running frequency in MHz, schematic, nominal devices (no mismatch), reference at the "
+          "band's bottom for code 2, mid band for code 32 and top for code 61")
     print(table(results))
     return 0
 
