@@ -7,7 +7,7 @@ xdac vdd 0 vbp vdd vdd vdd vdd vdd vdd dac_out dac
 vring_sense dac_out vring 0
 
 * the ring runs free in the high band, where vring is highest
-xring vdd 0 vring 0 s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t1n t2p t2n t3p t3n ring
+xring vdd 0 vring 0 s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t2p t2n ring
 xbank vdd 0 vdd s0p s0n s1p s1n s2p s2n s3p s3n band_bank
 
 .ic v(s0p)={vdd} v(s0n)=0

@@ -24,7 +24,7 @@ bcode0 code0 0 v={vdd}*(floor(v(code_value)/1) - 2*floor(v(code_value)/2))
 xbias vdd 0 vbp bias
 xdac vdd 0 vbp code5 code4 code3 code2 code1 code0 dac_out dac
 vdac_sense dac_out vring 0
-xring vdd 0 vring inj s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t1n t2p t2n t3p t3n ring
+xring vdd 0 vring inj s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t2p t2n ring
 xbank vdd 0 band s0p s0n s1p s1n s2p s2n s3p s3n band_bank
 
 * ring loads

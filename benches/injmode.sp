@@ -25,7 +25,7 @@ vcode0 code0 0 0
 * core
 xbias vdd 0 vbp bias
 xdac vdd 0 vbp code5 code4 code3 code2 code1 code0 vring dac
-xring vdd 0 vring 0 s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t1n t2p t2n t3p t3n ring
+xring vdd 0 vring 0 s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t2p t2n ring
 xbank vdd 0 band s0p s0n s1p s1n s2p s2n s3p s3n band_bank
 
 * ring loads, and the pulse into a copy of the injection devices and their inverter

@@ -12,7 +12,7 @@ vcode0 code0 0 pwl(0 {power_on*vdd*(code-2*floor(code/2))} 100n {vdd*(code-2*flo
 vinj inj 0 0
 
 xcore vdd 0 band code5 code4 code3 code2 code1 code0 inj vring
-+ s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t1n t2p t2n t3p t3n kedlo_core
++ s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t2p t2n kedlo_core
 
 * mixer and prescaler input inverters on the taps
 xload0p vdd 0 t0p input
