@@ -234,3 +234,56 @@ The last column names the run that covers each case; where that run does not exi
      - Budget recounted at about 0.78 mW.
      - The power row. On the current-fed core's third cut the whole IP read 1.094 mW at tt, point 4, so the
        budget is exceeded there (design notes).
+   * - TR1
+     - The I/Q error at ±2% was read while the lock was still pulling in: on the foot-starved core a 0.03%
+       lower free-running reading moved the +2% I/Q error at ff_cold, point 1, from 2.86 to 0.06 degrees.
+     - major
+     - The lock decks print the frequency error and the I/Q error over each half of the 102-cycle window
+       (17 reference periods each). A run whose halves differ by more than 0.2 degrees needs a longer
+       pull-in, not another code.
+     - The project rows lock_settled and lockrange_settled on every lock and lockrange run, and
+       ``make iq-sweep`` (offsets -2 to +2% at ss_cold point 4 and ff_cold point 1, table in the README).
+   * - TR2
+     - The replica draws from vring in proportion to the reference rate, so a free-running figure taken with
+       the reference stopped read about 2.9% fast at code 48, tt.
+     - major
+     - Every free-running figure is taken with the reference running at the rate it is judged against and
+       injection off (tuning, dacstep's gain, tempco, spread, crossed, the lock decks' search and the
+       lockrange offset). injmode runs on the whole IP with the reference running.
+     - The bracketing rows, injection_mode and main_function at the four corners.
+   * - TR3
+     - The lock decks read a search phase 10 ns after a code change, while the DAC took 19 to 33 ns to settle
+       from a multi-code step, so one search picked a code about 3.7% off. The bias had been made faster,
+       and hungrier, to suit that bench.
+     - major
+     - Decks read a code only after the DAC has settled from the start and from each code change. The
+       bias's fast path is sized for one-LSB steps and start-up only.
+     - tests/test_code_search.py (the search on a slowly settling reading), the dacsettle figures at the
+       four corners (design notes), and the power row.
+   * - TR4
+     - The third cut drew 1.094 mW at tt, point 4, in blocks whose current does not follow the code.
+     - major
+     - The three idle taps become MIM loads with no supply current, the mixer switches and their LO buffers
+       shrink while the conversion gain stays at -4 dB or better, and the bias follows TR3.
+     - The power row, and the split-supply power by block in the README.
+   * - TR5
+     - Single-stage injection gives about 90·ε degrees of I/Q error, and a constant of +0.7 to +1.0 degrees
+       at the ss corners added to it (2.998 degrees at ss_cold +2%). A drawn ring's unequal links move the
+       span by about a degree for 3 fF.
+     - major
+     - Trace the constant part and bring it under 0.5 degrees, and record the degrees per fF on one stage
+       pair inside and outside the I-to-Q span as the layout's matching limit.
+     - iq_residue and lo_iq_phase_error at every corner; the sensitivity runs in the design notes.
+   * - TR6
+     - The bias's feedback loops (gain stage and follower onto vbp, trim integrator, output loop) had no
+       stability check, and a 40 um follower had rung at about 30 MHz.
+     - major
+     - A locked row, bias_loop_phase_margin, of at least 45 degrees at every corner, each loop broken in
+       turn in .ac with vring held at its running value and the DAC as load.
+     - bias_loop_phase_margin (benches/biasloop.sp); again on the extracted DAC once it is drawn.
+   * - TR7
+     - signoff starts runs in the order of the rows, and main_function came late, so the four top runs
+       started 44 to 52 minutes into CI.
+     - minor
+     - The lock lists main_function first, and the project's long benches come early in signoff/kedlo.toml.
+     - The CI wall time in the README.
