@@ -319,12 +319,12 @@ C {sg13g2_pr/cap_cmim.sym} 3200 -550 0 0 {name=Cm2
 model=cap_cmim
 w=41e-6
 l=41e-6
-m=4
+m=2
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3200 -580 0 0 {name=l136 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3200 -520 0 0 {name=l137 sig_type=std_logic lab=m2}
-T {10 pF keeps the trim loop slow. With 3 pF a ring start left a 1% tail that took 300 ns} 3240 -610 0 0 0.15 0.15 {}
+T {5 pF. With 10 pF the trim took 5 us to slew after a fast supply ramp at ss_cold} 3240 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1300 0 0 {name=Mq2
 l=0.5u
 w=8u
@@ -366,7 +366,7 @@ C {devices/lab_pin.sym} 4420 -1300 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {1.75 times XMnr, from the flat reference} 4440 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 4800 -1300 0 0 {name=Ra
 w=0.5e-6
-l=39e-6
+l=59e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -375,7 +375,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4800 -1330 0 0 {name=l153 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 4800 -1270 0 0 {name=l154 sig_type=std_logic lab=ac}
-T {20 kohm sets the fast loop's gain near 5} 4830 -1360 0 0 0.15 0.15 {}
+T {30 kohm sets the fast loop's gain near 7} 4830 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 5100 -1300 0 0 {name=Ca
 model=cap_cmim
 w=26e-6
@@ -401,8 +401,8 @@ C {devices/lab_pin.sym} 5420 -1300 0 0 {name=l160 sig_type=std_logic lab=vbp}
 T {follower onto vbp, short for a small load on a} 5440 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -1300 0 0 {name=Mfu
 l=6u
-w=24u
-ng=2
+w=36u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 5820 -1330 0 0 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5780 -1300 0 0 {name=l162 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 5820 -1270 0 0 {name=l163 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 5820 -1300 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {twice XMr, the follower's current} 5840 -1360 0 0 0.15 0.15 {}
+T {three times XMr, the follower's current} 5840 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6200 -1300 0 0 {name=Mpr
 l=6u
 w=12u
