@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 1620 -550 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {follower closes the V_GS/R2 loop} 1640 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R2
 w=0.5e-6
-l=150e-6
+l=140e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -198,7 +198,7 @@ T {CTAT share, 45 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
 l=8u
-w=6.47u
+w=6.96u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -230,11 +230,24 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -380 0 0 {name=l56 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 2020 -380 0 0 {name=l56 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 1980 -350 0 0 {name=l57 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2020 -320 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -350 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {matches XMn7d, L = 8u so r moving with vdd hardly matters} 2040 -410 0 0 0.15 0.15 {}
+T {matches XMn7d} 2040 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=Mc7
+l=1u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -180 0 0 {name=l177 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 1980 -150 0 0 {name=l178 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2020 -120 0 0 {name=l179 sig_type=std_logic lab=r7}
+C {devices/lab_pin.sym} 2020 -150 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {cascode on the PTAT share. Without it r, one V_SG below vdd, moved the share 6% from 1.08 to 1.32 V at ss_cold} 2040 -210 0 0 0.15 0.15 {}
 T {A weak-inversion copy of n1 had 2% sigma, so the PTAT share leaves the core through XMp7 instead.} 2000 -1100 0 0 0.15 0.15 {}
 T {Output loop} 2400 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mo[5:0]
@@ -252,7 +265,7 @@ C {devices/lab_pin.sym} 2420 -800 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {six DAC units, 25 uA at tt, 0.6% sigma} 2440 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=Mf
 l=1u
-w=2u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -262,7 +275,20 @@ C {devices/lab_pin.sym} 2420 -580 0 0 {name=l64 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2380 -550 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -520 0 0 {name=l66 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 2420 -550 0 0 {name=l67 sig_type=std_logic lab=x}
-T {gate on vss, so x is one |V_GS| above ground, about 0.8 V, near vring. Width sets the supply shift: 1.6u gave -1.06% at ff_cold, -1.01% at ss_hot} 2440 -610 0 0 0.15 0.15 {}
+T {gate on vss, so x sits one |V_GS| above ground near vring. Alone it put x 39 mV lower at ss_cold than at ss_hot, where vring is 13 mV higher} 2440 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -700 0 0 {name=Mf2
+l=1u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -730 0 0 {name=l181 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2180 -700 0 0 {name=l182 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2220 -670 0 0 {name=l183 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 2220 -700 0 0 {name=l184 sig_type=std_logic lab=x}
+T {beside XMf with its gate on n1, which is 64 mV higher at ss_cold than at ss_hot, so x rises about 15 mV from hot to cold as vring does} 2240 -760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -350 0 0 {name=Md
 l=12u
 w=24u
