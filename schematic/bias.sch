@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
 C {devices/lab_pin.sym} -400 -860 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/opin.sym} -400 -820 0 0 {name=p3 lab=vbp}
 C {devices/lab_pin.sym} -400 -820 0 0 {name=l3 sig_type=std_logic lab=vbp}
-T {Weak-inversion beta multiplier (PTAT) plus V_GS/R branch (CTAT), summed on vbp by a loop that holds eight DAC units at that current} -400 -1000 0 0 0.2 0.2 {}
+T {Weak-inversion beta multiplier (PTAT) plus V_GS/R branch (CTAT), summed on vbp by a loop that holds six DAC units at that current} -400 -1000 0 0 0.2 0.2 {}
 T {PTAT core, K = 8} 0 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=Mp1
 l=8u
@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 420 -180 0 0 {name=l28 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 420 -120 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {sets PTAT current, 37 kohm} 450 -210 0 0 0.15 0.15 {}
 T {In weak inversion the lv NMOS gains about 30% current for 0.4 V more drain voltage, even at L = 2u.
-Each NMOS on n1 therefore sits under a cascode, so XMn1, XMn2 and XMn7 see the same drain voltage.} 0 0 0 0 0.2 0.2 {}
+XMn1, XMn2 and XMn7 therefore each sit under a cascode.} 0 0 0 0 0.2 0.2 {}
 T {XMp7 width and XR2 length set the PTAT to CTAT ratio, and so the temperature slope of the unit current.
-The ring runs faster when hot at a fixed current, so the current falls about 5% from -20 to 85 C.} 1200 0 0 0 0.2 0.2 {}
+The wider ring hardly changes speed with temperature, and a PTAT share near half keeps ss_hot within 5% of ff_cold.} 1200 0 0 0 0.2 0.2 {}
 T {Cascode gate} 800 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=Mpc
 l=8u
@@ -194,7 +194,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l50 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 1620 -120 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {CTAT share, 45 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 C} 1650 -210 0 0 0.15 0.15 {}
+T {CTAT share, about 70 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 C} 1650 -210 0 0 0.15 0.15 {}
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
 l=8u
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 2020 -830 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -800 0 0 {name=l131 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 2020 -770 0 0 {name=l132 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2020 -800 0 0 {name=l133 sig_type=std_logic lab=vdd}
-T {1.2 times the core current, copied from the strong-inversion side} 2040 -860 0 0 0.15 0.15 {}
+T {1.7 times the core current, copied from the strong-inversion side} 2040 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=Mn7d
 l=8u
 w=4u
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 2820 -380 0 0 {name=l76 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 2780 -350 0 0 {name=l77 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 2820 -320 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -350 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {a quarter of XMd, no cascode: at ss_cold m2 is only 0.33 V} 2840 -410 0 0 0.15 0.15 {}
+T {a quarter of XMd, no cascode: m2 sits at 0.45 to 0.6 V} 2840 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -800 0 0 {name=Mr
 l=6u
 w=12u
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 2820 -830 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 -800 0 0 {name=l81 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 2820 -770 0 0 {name=l82 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 2820 -800 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {takes the 6 uA that XMn7 and XMn6 sink, strong inversion} 2840 -860 0 0 0.15 0.15 {}
+T {takes the 5.5 uA that XMn7 and XMn6 sink, strong inversion} 2840 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=Mq
 l=6u
 w=12u
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 3620 -1330 0 0 {name=l138 sig_type=std_logic lab=qs}
 C {devices/lab_pin.sym} 3580 -1300 0 0 {name=l139 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 3620 -1270 0 0 {name=l140 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 3620 -1300 0 0 {name=l141 sig_type=std_logic lab=vdd}
-T {trim into vbp, 9 to 50 uA over the corners. Wide enough that m2 stays above 0.45 V for XMm} 3640 -1360 0 0 0.15 0.15 {}
+T {trim into the gain stage, 2 to 8 uA over the corners} 3640 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1300 0 0 {name=Ma
 l=0.7u
 w=40u
@@ -476,13 +476,13 @@ m=1
 C {devices/lab_pin.sym} 3300 -1330 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3300 -1270 0 0 {name=l174 sig_type=std_logic lab=qs}
 T {41 kohm degenerates the trim} 3330 -1360 0 0 0.15 0.15 {}
-T {The DAC units see vdd - vring, about 0.15 V at 1.08 V, where the unit current still rises 4% a 100 mV.
-A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf holds one
-|V_GS| above ground. Half their current reaches m2 through XMd and XMm and meets the 9 uA that XMn7 and XMn6
-sink, copied by XMr and XMq. m2 integrates the difference on XCm2 and trims vbp through XMq2.
-When vring steps, the DAC units' C_gd kicks vbp (0.5 mV is 1.5% of the current). XMfast holds vbp
-at a low impedance, so the current is back within 0.3% about 30 ns after a ring start or a code step, and the
-trim loop is slow enough to see little of the kick. The fast path costs about 130 uA of supply current.} 2400 0 0 0 0.2 0.2 {}
+T {The DAC units see vdd - vring, about 0.13 V at 1.08 V, where the unit current still rises steeply with it.
+A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf and XMf2 hold
+near vring. A quarter of their current reaches m2 through XMd and XMm and meets the current that XMn7 and XMn6
+sink, copied by XMr and XMq. m2 integrates the difference on XCm2 and trims the gain stage through XMq2.
+XMa (two units on vbp) against XMsink drives the follower XMfol, so vbp sits at a low impedance for a third
+of the current that a diode would need. A ring start still kicks vbp by about 9 mV through the DAC units' C_gd,
+and the current is back within 1% about 90 ns later. One-LSB steps hardly move vring.} 2400 0 0 0 0.2 0.2 {}
 T {Fast path} 3600 -1500 0 0 0.2 0.2 {}
 T {Start-up} 3600 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -800 0 0 {name=Msu1
