@@ -34,13 +34,14 @@ set node_r = "$&node_r"
 * Each loop is broken in a copy of this run's own bias netlist and deck: the gate of one device moves to a
 * node of its own (gbreak), which a 1 GH inductor ties to its driving node for the operating point and a
 * 1 F capacitor feeds in .ac. Both nodes leave the bias as extra ports. A broken copy can settle in another
-* of the bias's DC states, so it starts from the unbroken one's node voltages.
+* of the bias's DC states, so it starts from the unbroken one's node voltages. The PTAT core is a positive
+* feedback loop whose gain must stay below one, so it has no crossover and prints 1000.
 set worst = 1000
-set crossings = 0
-set moved = 0
+set invalid = 0
 foreach index 1 2 3 4
   if $index eq 1
     set name = fast
+    set amplifier = 1
     set old = "XMfol vss a "
     set new = "XMfol vss gbreak "
     set drive = a
@@ -48,6 +49,7 @@ foreach index 1 2 3 4
   end
   if $index eq 2
     set name = trim
+    set amplifier = 1
     set old = "XMq2 a m2 "
     set new = "XMq2 a gbreak "
     set drive = m2
@@ -55,6 +57,7 @@ foreach index 1 2 3 4
   end
   if $index eq 3
     set name = ctat
+    set amplifier = 1
     set old = "XMn6 r d5 "
     set new = "XMn6 r gbreak "
     set drive = d5
@@ -62,6 +65,7 @@ foreach index 1 2 3 4
   end
   if $index eq 4
     set name = ptat
+    set amplifier = 0
     set old = "XMp1 n1 np "
     set new = "XMp1 n1 gbreak "
     set drive = np
@@ -78,7 +82,7 @@ foreach index 1 2 3 4
   echo {$name}_op_shift_mv = $&shift_mv
   echo {$name}_op_shift_pct = $&shift_pct
   if shift_pct > 0.1
-    set moved = 1
+    set invalid = 1
   end
   ac dec 40 1k 10G
   let loop_gain = -v(drive)/v(gbreak)
@@ -86,7 +90,18 @@ foreach index 1 2 3 4
   let loop_phase = 180*cph(loop_gain)/pi
   let dc_gain = loop_mag[0]
   let margin = 1000
-  if dc_gain > 1
+
+  * an amplifier loop below unity at DC was not broken, and a PTAT loop above it would latch
+  if $amplifier = 1
+    if dc_gain < 1
+      set invalid = 1
+    end
+  else
+    if dc_gain > 1
+      set invalid = 1
+    end
+  end
+  if $amplifier = 1
     meas ac unity when loop_mag=1 fall=1
     meas ac phase_at_unity find loop_phase at=unity
     let margin = 180 + phase_at_unity
@@ -95,18 +110,13 @@ foreach index 1 2 3 4
     if margin < $worst
       set worst = "$&margin"
     end
-    let count = $crossings + 1
-    set crossings = "$&count"
   end
   echo {$name}_dc_gain = $&dc_gain
   echo {$name}_phase_margin_deg = $&margin
 end
 
-* no loop above unity gain, or a broken copy at another operating point, means nothing was measured
-if $crossings = 0
-  set worst = -1000
-end
-if $moved = 1
+* a copy at another operating point, or a loop that did not break, leaves nothing measured
+if $invalid = 1
   set worst = -1000
 end
 echo phase_margin_deg = $worst

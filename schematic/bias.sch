@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 1620 -550 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {follower closes the V_GS/R2 loop} 1640 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R2
 w=0.5e-6
-l=140e-6
+l=139e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -198,7 +198,7 @@ T {CTAT share, about 70 kohm, with XMp7 set for flat code-32 frequency over -20 
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
 l=8u
-w=6.96u
+w=7.03u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 2420 -800 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {six DAC units, 25 uA at tt, 0.6% sigma} 2440 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=Mf
 l=1u
-w=1.1u
+w=0.95u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 2420 -550 0 0 {name=l67 sig_type=std_logic lab=x}
 T {gate on vss, so x sits one |V_GS| above ground near vring. Alone it put x 39 mV lower at ss_cold than at ss_hot, where vring is 13 mV higher} 2440 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -700 0 0 {name=Mf2
 l=1u
-w=1.8u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -476,6 +476,32 @@ m=1
 C {devices/lab_pin.sym} 3300 -1330 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3300 -1270 0 0 {name=l174 sig_type=std_logic lab=qs}
 T {41 kohm degenerates the trim} 3330 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -1300 0 0 {name=Mwa
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7020 -1330 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6980 -1300 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7020 -1270 0 0 {name=l187 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 7020 -1300 0 0 {name=l188 sig_type=std_logic lab=vdd}
+T {weak pull-up, holds the follower off while the core is dead} 7040 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -1300 0 0 {name=Mwv
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7420 -1330 0 0 {name=l189 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7380 -1300 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7420 -1270 0 0 {name=l191 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 7420 -1300 0 0 {name=l192 sig_type=std_logic lab=vdd}
+T {weak pull-up, turns the DAC off while the core is dead. Without it a dead core left vbp low and the DAC drew 450 uA} 7440 -1360 0 0 0.15 0.15 {}
 T {The DAC units see vdd - vring, about 0.13 V at 1.08 V, where the unit current still rises steeply with it.
 A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf and XMf2 hold
 near vring. A quarter of their current reaches m2 through XMd and XMm and meets the current that XMn7 and XMn6
