@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
 C {devices/lab_pin.sym} -400 -860 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/opin.sym} -400 -820 0 0 {name=p3 lab=vbp}
 C {devices/lab_pin.sym} -400 -820 0 0 {name=l3 sig_type=std_logic lab=vbp}
-T {Weak-inversion beta multiplier (PTAT) plus V_GS/R branch (CTAT), summed on vbp by a loop that holds eight DAC units at that current} -400 -1000 0 0 0.2 0.2 {}
+T {Weak-inversion beta multiplier (PTAT) plus V_GS/R branch (CTAT), summed on vbp by a loop that holds six DAC units at that current} -400 -1000 0 0 0.2 0.2 {}
 T {PTAT core, K = 8} 0 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=Mp1
 l=8u
@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 420 -180 0 0 {name=l28 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 420 -120 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {sets PTAT current, 37 kohm} 450 -210 0 0 0.15 0.15 {}
 T {In weak inversion the lv NMOS gains about 30% current for 0.4 V more drain voltage, even at L = 2u.
-Each NMOS on n1 therefore sits under a cascode, so XMn1, XMn2 and XMn7 see the same drain voltage.} 0 0 0 0 0.2 0.2 {}
+XMn1, XMn2 and XMn7 therefore each sit under a cascode.} 0 0 0 0 0.2 0.2 {}
 T {XMp7 width and XR2 length set the PTAT to CTAT ratio, and so the temperature slope of the unit current.
-The ring runs faster when hot at a fixed current, so the current falls about 5% from -20 to 85 C.} 1200 0 0 0 0.2 0.2 {}
+The wider ring hardly changes speed with temperature, and a PTAT share near half keeps ss_hot within 5% of ff_cold.} 1200 0 0 0 0.2 0.2 {}
 T {Cascode gate} 800 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=Mpc
 l=8u
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 1620 -550 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {follower closes the V_GS/R2 loop} 1640 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1620 -150 0 0 {name=R2
 w=0.5e-6
-l=150e-6
+l=139e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -194,11 +194,11 @@ m=1
 }
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l50 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 1620 -120 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {CTAT share, 45 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 C} 1650 -210 0 0 0.15 0.15 {}
+T {CTAT share, about 70 kohm, with XMp7 set for flat code-32 frequency over -20 to 85 C} 1650 -210 0 0 0.15 0.15 {}
 T {PTAT to output} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mp7
 l=8u
-w=6.47u
+w=7.03u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 2020 -830 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -800 0 0 {name=l131 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 2020 -770 0 0 {name=l132 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2020 -800 0 0 {name=l133 sig_type=std_logic lab=vdd}
-T {1.2 times the core current, copied from the strong-inversion side} 2040 -860 0 0 0.15 0.15 {}
+T {1.7 times the core current, copied from the strong-inversion side} 2040 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=Mn7d
 l=8u
 w=4u
@@ -230,11 +230,24 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -380 0 0 {name=l56 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 2020 -380 0 0 {name=l56 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 1980 -350 0 0 {name=l57 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2020 -320 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -350 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {matches XMn7d, L = 8u so r moving with vdd hardly matters} 2040 -410 0 0 0.15 0.15 {}
+T {matches XMn7d} 2040 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=Mc7
+l=1u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -180 0 0 {name=l177 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 1980 -150 0 0 {name=l178 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2020 -120 0 0 {name=l179 sig_type=std_logic lab=r7}
+C {devices/lab_pin.sym} 2020 -150 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {cascode on the PTAT share. Without it r, one V_SG below vdd, moved the share 6% from 1.08 to 1.32 V at ss_cold} 2040 -210 0 0 0.15 0.15 {}
 T {A weak-inversion copy of n1 had 2% sigma, so the PTAT share leaves the core through XMp7 instead.} 2000 -1100 0 0 0.15 0.15 {}
 T {Output loop} 2400 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mo[5:0]
@@ -252,7 +265,7 @@ C {devices/lab_pin.sym} 2420 -800 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {six DAC units, 25 uA at tt, 0.6% sigma} 2440 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=Mf
 l=1u
-w=2u
+w=0.95u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -262,7 +275,20 @@ C {devices/lab_pin.sym} 2420 -580 0 0 {name=l64 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2380 -550 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -520 0 0 {name=l66 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 2420 -550 0 0 {name=l67 sig_type=std_logic lab=x}
-T {gate on vss, so x is one |V_GS| above ground, about 0.8 V, near vring. Width sets the supply shift: 1.6u gave -1.06% at ff_cold, -1.01% at ss_hot} 2440 -610 0 0 0.15 0.15 {}
+T {gate on vss, so x sits one |V_GS| above ground near vring. Alone it put x 39 mV lower at ss_cold than at ss_hot, where vring is 13 mV higher} 2440 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -700 0 0 {name=Mf2
+l=1u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -730 0 0 {name=l181 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2180 -700 0 0 {name=l182 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2220 -670 0 0 {name=l183 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 2220 -700 0 0 {name=l184 sig_type=std_logic lab=x}
+T {beside XMf with its gate on n1, which is 64 mV higher at ss_cold than at ss_hot, so x rises about 15 mV from hot to cold as vring does} 2240 -760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -350 0 0 {name=Md
 l=12u
 w=24u
@@ -288,7 +314,7 @@ C {devices/lab_pin.sym} 2820 -380 0 0 {name=l76 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 2780 -350 0 0 {name=l77 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 2820 -320 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -350 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {a quarter of XMd, no cascode: at ss_cold m2 is only 0.33 V} 2840 -410 0 0 0.15 0.15 {}
+T {a quarter of XMd, no cascode: m2 sits at 0.45 to 0.6 V} 2840 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -800 0 0 {name=Mr
 l=6u
 w=12u
@@ -301,7 +327,7 @@ C {devices/lab_pin.sym} 2820 -830 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 -800 0 0 {name=l81 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 2820 -770 0 0 {name=l82 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 2820 -800 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {takes the 6 uA that XMn7 and XMn6 sink, strong inversion} 2840 -860 0 0 0.15 0.15 {}
+T {takes the 5.5 uA that XMn7 and XMn6 sink, strong inversion} 2840 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=Mq
 l=6u
 w=12u
@@ -319,12 +345,12 @@ C {sg13g2_pr/cap_cmim.sym} 3200 -550 0 0 {name=Cm2
 model=cap_cmim
 w=41e-6
 l=41e-6
-m=4
+m=2
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3200 -580 0 0 {name=l136 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3200 -520 0 0 {name=l137 sig_type=std_logic lab=m2}
-T {10 pF keeps the trim loop slow. With 3 pF a ring start left a 1% tail that took 300 ns} 3240 -610 0 0 0.15 0.15 {}
+T {5 pF. With 10 pF the trim took 5 us to slew after a fast supply ramp at ss_cold} 3240 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1300 0 0 {name=Mq2
 l=0.5u
 w=8u
@@ -337,7 +363,7 @@ C {devices/lab_pin.sym} 3620 -1330 0 0 {name=l138 sig_type=std_logic lab=qs}
 C {devices/lab_pin.sym} 3580 -1300 0 0 {name=l139 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 3620 -1270 0 0 {name=l140 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 3620 -1300 0 0 {name=l141 sig_type=std_logic lab=vdd}
-T {trim into vbp, 9 to 50 uA over the corners. Wide enough that m2 stays above 0.45 V for XMm} 3640 -1360 0 0 0.15 0.15 {}
+T {trim into the gain stage, 2 to 8 uA over the corners} 3640 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1300 0 0 {name=Ma
 l=0.7u
 w=40u
@@ -366,7 +392,7 @@ C {devices/lab_pin.sym} 4420 -1300 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {1.75 times XMnr, from the flat reference} 4440 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 4800 -1300 0 0 {name=Ra
 w=0.5e-6
-l=39e-6
+l=59e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -375,7 +401,7 @@ m=1
 }
 C {devices/lab_pin.sym} 4800 -1330 0 0 {name=l153 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 4800 -1270 0 0 {name=l154 sig_type=std_logic lab=ac}
-T {20 kohm sets the fast loop's gain near 5} 4830 -1360 0 0 0.15 0.15 {}
+T {30 kohm sets the fast loop's gain near 7} 4830 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 5100 -1300 0 0 {name=Ca
 model=cap_cmim
 w=26e-6
@@ -401,8 +427,8 @@ C {devices/lab_pin.sym} 5420 -1300 0 0 {name=l160 sig_type=std_logic lab=vbp}
 T {follower onto vbp, short for a small load on a} 5440 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -1300 0 0 {name=Mfu
 l=6u
-w=24u
-ng=2
+w=36u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -411,7 +437,7 @@ C {devices/lab_pin.sym} 5820 -1330 0 0 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5780 -1300 0 0 {name=l162 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 5820 -1270 0 0 {name=l163 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 5820 -1300 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {twice XMr, the follower's current} 5840 -1360 0 0 0.15 0.15 {}
+T {three times XMr, the follower's current} 5840 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6200 -1300 0 0 {name=Mpr
 l=6u
 w=12u
@@ -450,13 +476,39 @@ m=1
 C {devices/lab_pin.sym} 3300 -1330 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3300 -1270 0 0 {name=l174 sig_type=std_logic lab=qs}
 T {41 kohm degenerates the trim} 3330 -1360 0 0 0.15 0.15 {}
-T {The DAC units see vdd - vring, about 0.15 V at 1.08 V, where the unit current still rises 4% a 100 mV.
-A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf holds one
-|V_GS| above ground. Half their current reaches m2 through XMd and XMm and meets the 9 uA that XMn7 and XMn6
-sink, copied by XMr and XMq. m2 integrates the difference on XCm2 and trims vbp through XMq2.
-When vring steps, the DAC units' C_gd kicks vbp (0.5 mV is 1.5% of the current). XMfast holds vbp
-at a low impedance, so the current is back within 0.3% about 30 ns after a ring start or a code step, and the
-trim loop is slow enough to see little of the kick. The fast path costs about 130 uA of supply current.} 2400 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -1300 0 0 {name=Mwa
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7020 -1330 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6980 -1300 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7020 -1270 0 0 {name=l187 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 7020 -1300 0 0 {name=l188 sig_type=std_logic lab=vdd}
+T {weak pull-up, holds the follower off while the core is dead} 7040 -1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -1300 0 0 {name=Mwv
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 7420 -1330 0 0 {name=l189 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7380 -1300 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7420 -1270 0 0 {name=l191 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 7420 -1300 0 0 {name=l192 sig_type=std_logic lab=vdd}
+T {weak pull-up, turns the DAC off while the core is dead. Without it a dead core left vbp low and the DAC drew 450 uA} 7440 -1360 0 0 0.15 0.15 {}
+T {The DAC units see vdd - vring, about 0.13 V at 1.08 V, where the unit current still rises steeply with it.
+A plain diode on vbp would not see that, so the output units run with their drains on x, which XMf and XMf2 hold
+near vring. A quarter of their current reaches m2 through XMd and XMm and meets the current that XMn7 and XMn6
+sink, copied by XMr and XMq. m2 integrates the difference on XCm2 and trims the gain stage through XMq2.
+XMa (two units on vbp) against XMsink drives the follower XMfol, so vbp sits at a low impedance for a third
+of the current that a diode would need. A ring start still kicks vbp by about 9 mV through the DAC units' C_gd,
+and the current is back within 1% about 90 ns later. One-LSB steps hardly move vring.} 2400 0 0 0 0.2 0.2 {}
 T {Fast path} 3600 -1500 0 0 0.2 0.2 {}
 T {Start-up} 3600 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -800 0 0 {name=Msu1
