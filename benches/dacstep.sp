@@ -4,7 +4,7 @@ Kedlo DAC adjacent-code frequency step, both bands
 
 * supply and pins
 vsupply vdd 0 {vdd}
-vref ref_source 0 0
+vref ref_source 0 pulse(0 {vdd} 0 50p 50p 1.715n 3.529n)
 rref ref_source ref_in 50
 vrf rf_source 0 0
 rrf rf_source rf_in 50
@@ -45,73 +45,102 @@ rhold vring hold 1e12
 
 .control
 set num_threads=1
-save s0p vring vdac_sense#branch
 
-* free-running runs at two codes in each band: frequency, DAC current and vring averaged over the same window
+* free-running runs at two codes in each band: frequency, DAC current and vring averaged over the same
+* window. The reference runs mid band, as calibration steps the code at a fixed reference rate. A phase
+* reads once the DAC has settled within 0.1% from the ring's start or a code step (dacsettle); the
+* ring's start kicks the DAC current by up to 70%. A band change at a fixed code halves or doubles the
+* reference rate with the frequency, so vring hardly moves and that phase starts sooner.
+let start_settle = 60e-9
+let step_settle = 70e-9
+let band_settle = 20e-9
 let lower_code = 2
 let upper_code = 61
 let frequency = vector(4)
 let run_current = vector(4)
 let run_vring = vector(4)
+let phase_band = vector(4)
+let phase_code = vector(4)
+compose phase_band values 0 1 1 0
+compose phase_code values 2 2 61 61
 let swing_ok = 1
-let run = 0
-foreach band 0 1
-  if $band = 0
+let phase_end = 0
+let phase = 0
+while phase lt 4
+  let band_now = phase_band[phase]
+  let code = phase_code[phase]
+  let run = 2*band_now + (code gt 2)
+  if band_now eq 0
     alter vband dc=0
-    let base_stop = 30e-9
+    alter @vref[pulse] = [ 0 $&supply 0 50p 50p 3.479n 7.059n ]
+    let read = 40e-9
   else
     alter vband dc=$&supply
-    let base_stop = 15e-9
+    alter @vref[pulse] = [ 0 $&supply 0 50p 50p 1.715n 3.529n ]
+    let read = 20e-9
   end
-  foreach code 2 61
-    let code_point = $code + 0.5
-    alter vcode dc=$&code_point
+  if code gt 2
+    let read = 0.7*read
+  end
+  let code_point = code + 0.5
+  alter vcode dc=$&code_point
 
-    * The window opens 40 ns after the ring's start from its .ic state, which kicks the DAC current by up
-    * to 70%. The bias is back within 0.3% after about 30 ns. About eight cycles at the slowest corner.
-    let settle = 40e-9
-    let stop = base_stop
-    if $code > 2
-      let stop = 0.7*base_stop
+  * about eight cycles at the slowest corner
+  let settled = phase_end + step_settle
+  if phase eq 0
+    let settled = start_settle
+  else
+    if code eq phase_code[phase - 1]
+      let settled = phase_end + band_settle
     end
-    let window_start = settle + stop/3
-    let stop = settle + 1.5*stop
-    tran 15p $&stop 0 15p
-    meas tran ring_average avg v(vring) from=$&window_start to=$&stop
-    let half = ring_average/2
-    let period = -1
-    let t_first = -1
-    let t_last = -1
-    let top = 0
-    let bottom = supply
-    meas tran t_first when v(s0p)=$&half rise=3 td=$&settle
-    meas tran t_last when v(s0p)=$&half rise=7 td=$&settle
-    meas tran top max v(s0p) from=$&window_start to=$&stop
-    meas tran bottom min v(s0p) from=$&window_start to=$&stop
-    if t_first > 0
-      if t_last > t_first
-        let period = (t_last - t_first)/4
-        meas tran current_average avg vdac_sense#branch from=$&t_first to=$&t_last
-        meas tran vring_average avg v(vring) from=$&t_first to=$&t_last
-      end
-    end
-    if period <= 0
-      let swing_ok = 0
-    else
-      let frequency[run] = 1/period
-      let run_current[run] = abs(current_average)
-      let run_vring[run] = vring_average
-    end
-    if top < 0.9*ring_average
-      let swing_ok = 0
-    end
-    if bottom > 0.1*ring_average
-      let swing_ok = 0
-    end
-    let run = run + 1
-    destroy all
   end
+  let phase_end = settled + read
+  delete all
+  stop when time > $&phase_end
+  if phase eq 0
+    * delete all clears save entries too, so the vectors to keep are named here, after it
+    save s0p vring vdac_sense#branch
+    tran 15p 2u 0 15p
+  else
+    resume
+  end
+  meas tran ring_average avg v(vring) from=$&settled to=$&phase_end
+  let half = ring_average/2
+  let period = -1
+  let t_first = -1
+  let t_last = -1
+  let top = 0
+  let bottom = supply
+  meas tran t_first when v(s0p)=$&half rise=2 td=$&settled
+  meas tran t_last when v(s0p)=$&half rise=6 td=$&settled
+  meas tran top max v(s0p) from=$&settled to=$&phase_end
+  meas tran bottom min v(s0p) from=$&settled to=$&phase_end
+  if t_first > 0
+    if t_last > t_first
+      let period = (t_last - t_first)/4
+      meas tran current_average avg vdac_sense#branch from=$&t_first to=$&t_last
+      meas tran vring_average avg v(vring) from=$&t_first to=$&t_last
+    end
+  end
+  if period <= 0
+    let swing_ok = 0
+  else
+    let frequency[run] = 1/period
+    let run_current[run] = abs(current_average)
+    let run_vring[run] = vring_average
+  end
+  if top < 0.9*ring_average
+    let swing_ok = 0
+  end
+  if bottom > 0.1*ring_average
+    let swing_ok = 0
+  end
+  let phase = phase + 1
 end
+
+* the DC sweep has no time, so the stop conditions go first
+delete all
+destroy all
 
 * DAC current over codes 0 to 63 in each band, at half-integer sweep values, vring held at the band's average
 let current = vector(128)
