@@ -572,3 +572,102 @@ Where the third cut's power goes
    the reference runs, which the calibration sees, since it counts with the reference running. With the
    ring stopped the tap outputs rest near mid-rail and each mixer's LO buffers draw 107 uA instead of about
    70. Open.
+
+Current-fed core on main
+------------------------
+
+The third cut's branch was not in the clone when this work started, so the core was rebuilt from the first
+cut (commit a7979fe) and the notes above, and it is the core on main from here on. Figures in this section
+come from `signoff sim` runs and scratch decks on the schematic with nominal devices, unless a note names a
+CI run.
+
+Unit current and its corner ratio
+   With the first cut's bias at the third cut's sizes the unit current was 2.14 uA at tt, and high-band code 61
+   ran at 701 MHz. From an ideal current with the reference running, 918 MHz at ss_hot needed 494 uA and
+   392 MHz in the low band at ff_cold 279 uA, so with a base of 62 the ss_hot unit current must be at least
+   0.917 of the ff_cold one. A PTAT share of a third gave 0.87 to 0.91, because the rppd corners and the CTAT
+   share both favour ff_cold. A PTAT share near half, a cascode on the PTAT branch and a loop reference that
+   follows vring give 0.95.
+
+Diode fast path at the units' length
+   A 100 um diode on vbp at L = 0.7 um took the whole sink current and left the trim at zero. The fast path
+   is now a gain stage (two DAC units against a sink mirrored from the flat reference) that drives an 80 um
+   PMOS follower onto vbp. With a 20 um follower node a sat at 0.10 V at ss_cold, where the sink was in
+   triode. The 80 um follower and a 2 um long sink hold it at 0.15 V.
+
+CTAT loop stability
+   The biasloop deck found 25 degrees at 160 MHz in the V_GS/R2 loop. 0.5 pF on d5 gives 83 to 86 degrees,
+   and the worst loop over the four corners is then the fast path at 77 degrees (ff_cold).
+
+Supply shift at ss_cold
+   dachead read 3.3% at ss_cold. XMn7's drain sat on r, one V_SG below vdd, so the PTAT share moved 6% between
+   1.08 and 1.32 V. An NMOS cascode cuts that to 2.5%. x from XMf alone also fell 39 mV from ss_hot to
+   ss_cold while vring rose 13 mV, and a second follower XMf2 with its gate on n1 sets that slope. The code-63
+   current now moves 0.38, 0.04, 0.28 and 0.67% between 1.08 and 1.32 V at tt, ss_hot, ss_cold and ff_cold.
+
+Dead core with the gain stage
+   With r dead nothing pulled vbp up, so the DAC drew 450 uA, the startup bench read the core as started and
+   the planted fault was missed at tt and ss_cold. Weak pull-ups on a and vbp hold the DAC off until the core
+   runs. With the fault patched in, startup reads 1000 at every corner on the 0.1 us ramp.
+
+Trim integrator size
+   With 10 pF on m2 the trim slewed for 5.0 us after a 0.1 us ramp at ss_cold. 5 pF gives 3.2 us.
+
+Ring-start kick
+   The ring's start from its .ic state dips vbp by about 9 mV, and the DAC current runs 12 to 54% high for the
+   first cycles, slew-limited by the follower's 16 uA into about 15 pF of unit gates. Per-cycle currents settle
+   within 0.1% in 33 to 49 ns from the start and 35 to 62 ns after a 32-code step, and 22 to 30 ns after a
+   one-code step across the major carry (31 to 32). dacsettle's own 0.1% figure reads 150 to 250 ns, because
+   its final value is a fixed 20 ns average over partial cycles, which is about 0.07% off. The deck should
+   average whole cycles. Open.
+
+Search phases read before the DAC settles
+   A search phase 10 ns after a 32-code step read code 48 at 858 MHz. The search now keeps its short
+   steering phases but ends in one-code walk phases that alone choose the code: 70 ns after a multi-code
+   step, 30 ns after a one-code step, and never before 60 ns from the ring's start. tests/test_code_search.py
+   feeds the decks' own search a slowly settling reading, and the search still picks the right code.
+
+Tuning against trtol
+   At ss_hot the tuning deck at trtol 1 and at the default trtol 7 agree within 0.034% at codes 2 and 61 in
+   both bands (trtol 1 costs 2% more CPU), so the bracketing rows are judged at the default setting. The
+   0.65% of the top run comes from its d_cosim devices, which the tuning deck does not have.
+
+Stop conditions in a DC sweep
+   `stop when time` left over from dacstep's transient phases gave 128 "time: no such node" errors in its DC
+   sweep and voided the run. The deck deletes them before the sweep.
+
+Injection mode on the whole IP
+   injmode reads the free-running frequency with inj_en low and high on the whole IP with the reference
+   running. The injection gates inside the IP are held at vss through a source on xk.inj, so the ring runs
+   free in both modes and only what inj_en changes in the pulse generator can move it. That source carries
+   about 430 uA of pulse current with inj_en high and 6 to 9 uA with it low, which shows the pulse is there.
+
+Unread taps as MIM loads
+   The three taps that nothing reads (t1n, t3p and t3n) are now MIM capacitors to vss with no supply current,
+   and their pins are gone, because xschem exits with code 10 on an output pin with nothing on it. An RC test
+   deck put a live tap near 2.5 fF (1.24 um), but the free-running ring then showed +0.24 degrees of I/Q error
+   at tt, and 1.5 um gave -0.29 degrees. The MIM is 1.36 um, interpolated.
+
+Smaller LO buffers and taps
+   Halving the mixer switch to 1.25 um with its buffer cut each mixer from 69 to 44 uA at tt, and conversion
+   gain fell from +1.8 to +0.7 dB (+0.4 dB or better at the slow corners). With a 0.4 um last-stage NMOS the
+   gate duty rose to 51.05%, so that device is 0.5 um. Tap outputs went from 1/0.5 to 0.6/0.3 um and the
+   latches from 0.5/0.25 to 0.3/0.15 um. The prescaler's input inverter toggled in lock and drew 5 uA, so the
+   tap now drives the div_en gate directly.
+
++2% at ss_cold, high band
+   Fed from an ideal current, the 6 um follower slipped at +2% once the taps and mixers were lighter (-822
+   ppm). Replica loads of 2.5, 3.5 and 4 um and a 3 um pull-down all did worse. 8 um locked until the idle-tap
+   MIMs grew to 1.36 um, and 10 um locks (6.5 ppm, 2.82 degrees). The dummies cost about 8% of ring current.
+
+Constant I/Q part from the injection
+   In lock the injected stage-3 transition is short (36.8 degrees of the period at ss_hot +2%), and stage 0
+   after it is fast too (44.7 against about 46.7 degrees for stages 1 and 2), so the I-to-Q span carries a
+   corner-dependent constant: +0.46 degrees at ss_hot, +0.81 at ss_cold and -0.57 at ff_cold, from an ideal
+   current. Load tracing alone does not remove it. Open.
+
+Matching limit of the drawn ring
+   At ss_hot +2% (6 um followers, +2.78 degrees before), 3 fF more on both stage-1 nodes, inside the I-to-Q
+   span, gave +3.70 degrees, and 3 fF more on both stage-3 nodes, outside it, gave +1.33 degrees: +0.30 and
+   -0.49 degrees per fF. The drawn ring's node pairs must match within about 1 fF to hold 0.5 degrees. Only
+   ss_hot was run.
