@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} -280 -370 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -400 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {static, any size will do} -260 -370 0 0 0.15 0.15 {}
 T {Switched node capacitors, closed in the low band (band = 0)} -300 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -100 0 0 {name=Cband_s0p model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -100 0 0 {name=Cband_s0p model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=l20 sig_type=std_logic lab=s0p}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=l21 sig_type=std_logic lab=plate_s0p}
 T {41 fF, about the node's own load in the high band, so the low band runs at half the frequency} -270 -160 0 0 0.15 0.15 {}
@@ -54,7 +54,7 @@ C {devices/capa.sym} -200 -40 0 0 {name=Cplate_s0p m=1 value=1f footprint=1206 d
 C {devices/lab_pin.sym} -200 -70 0 0 {name=l26 sig_type=std_logic lab=plate_s0p}
 C {devices/lab_pin.sym} -200 -10 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {plate route} -180 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=Cband_s0n model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=Cband_s0n model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -130 0 0 {name=l28 sig_type=std_logic lab=s0n}
 C {devices/lab_pin.sym} -100 -70 0 0 {name=l29 sig_type=std_logic lab=plate_s0n}
 T {as Cband_s0p} -70 -160 0 0 0.15 0.15 {}
@@ -67,7 +67,7 @@ T {as Mswitch_s0p} -40 70 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 -40 0 0 {name=Cplate_s0n m=1 value=1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l34 sig_type=std_logic lab=plate_s0n}
 C {devices/lab_pin.sym} 0 -10 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=Cband_s1p model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=Cband_s1p model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l36 sig_type=std_logic lab=s1p}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l37 sig_type=std_logic lab=plate_s1p}
 T {as Cband_s0p} 130 -160 0 0 0.15 0.15 {}
@@ -80,7 +80,7 @@ T {as Mswitch_s0p} 160 70 0 0 0.15 0.15 {}
 C {devices/capa.sym} 200 -40 0 0 {name=Cplate_s1p m=1 value=1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l42 sig_type=std_logic lab=plate_s1p}
 C {devices/lab_pin.sym} 200 -10 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=Cband_s1n model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=Cband_s1n model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l44 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l45 sig_type=std_logic lab=plate_s1n}
 T {as Cband_s0p} 330 -160 0 0 0.15 0.15 {}
@@ -93,7 +93,7 @@ T {as Mswitch_s0p} 360 70 0 0 0.15 0.15 {}
 C {devices/capa.sym} 400 -40 0 0 {name=Cplate_s1n m=1 value=1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l50 sig_type=std_logic lab=plate_s1n}
 C {devices/lab_pin.sym} 400 -10 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=Cband_s2p model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=Cband_s2p model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l52 sig_type=std_logic lab=s2p}
 C {devices/lab_pin.sym} 500 -70 0 0 {name=l53 sig_type=std_logic lab=plate_s2p}
 T {as Cband_s0p} 530 -160 0 0 0.15 0.15 {}
@@ -106,7 +106,7 @@ T {as Mswitch_s0p} 560 70 0 0 0.15 0.15 {}
 C {devices/capa.sym} 600 -40 0 0 {name=Cplate_s2p m=1 value=1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l58 sig_type=std_logic lab=plate_s2p}
 C {devices/lab_pin.sym} 600 -10 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=Cband_s2n model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=Cband_s2n model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -130 0 0 {name=l60 sig_type=std_logic lab=s2n}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=l61 sig_type=std_logic lab=plate_s2n}
 T {as Cband_s0p} 730 -160 0 0 0.15 0.15 {}
@@ -119,7 +119,7 @@ T {as Mswitch_s0p} 760 70 0 0 0.15 0.15 {}
 C {devices/capa.sym} 800 -40 0 0 {name=Cplate_s2n m=1 value=1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l66 sig_type=std_logic lab=plate_s2n}
 C {devices/lab_pin.sym} 800 -10 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=Cband_s3p model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=Cband_s3p model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -130 0 0 {name=l68 sig_type=std_logic lab=s3p}
 C {devices/lab_pin.sym} 900 -70 0 0 {name=l69 sig_type=std_logic lab=plate_s3p}
 T {as Cband_s0p} 930 -160 0 0 0.15 0.15 {}
@@ -132,7 +132,7 @@ T {as Mswitch_s0p} 960 70 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1000 -40 0 0 {name=Cplate_s3p m=1 value=1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 -70 0 0 {name=l74 sig_type=std_logic lab=plate_s3p}
 C {devices/lab_pin.sym} 1000 -10 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=Cband_s3n model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=Cband_s3n model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -130 0 0 {name=l76 sig_type=std_logic lab=s3n}
 C {devices/lab_pin.sym} 1100 -70 0 0 {name=l77 sig_type=std_logic lab=plate_s3n}
 T {as Cband_s0p} 1130 -160 0 0 0.15 0.15 {}

@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 2420 -350 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {4:1 with XMm, strong inversion and long for ratio sigma} 2440 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -350 0 0 {name=Mm
 l=12u
-w=6u
+w=5.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -379,7 +379,7 @@ T {two DAC units, gain stage} 4040 -1360 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3980 -1300 0 0 {name=l146 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1300 0 0 {name=Msink
 l=2u
-w=21u
+w=22.7u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 370 -250 0 0 {name=lMrepkeepdownn_s sig_type=std_logic l
 C {devices/lab_pin.sym} 370 -280 0 0 {name=lMrepkeepdownn_b sig_type=std_logic lab=vss}
 T {as Mrepkeepdownp} 390 -240 0 0 0.15 0.15 {}
 T {Replica load, the same on both outputs} -400 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -40 0 0 {name=Cband_repp model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -40 0 0 {name=Cband_repp model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -70 0 0 {name=lCband_repp_p sig_type=std_logic lab=repp}
 C {devices/lab_pin.sym} -400 -10 0 0 {name=lCband_repp_m sig_type=std_logic lab=plate_repp}
 T {half the ring band capacitor, so the width doubles with the LO period in the low band} -380 -100 0 0 0.15 0.15 {}
@@ -155,7 +155,7 @@ C {devices/capa.sym} 200 -40 0 0 {name=Cwire_repp m=1 value=4f footprint=1206 de
 C {devices/lab_pin.sym} 200 -70 0 0 {name=lCwire_repp_p sig_type=std_logic lab=repp}
 C {devices/lab_pin.sym} 200 -10 0 0 {name=lCwire_repp_m sig_type=std_logic lab=vss}
 T {shorter route than a ring node} 220 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=Cband_repn model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=Cband_repn model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=lCband_repn_p sig_type=std_logic lab=repn}
 C {devices/lab_pin.sym} 400 -10 0 0 {name=lCband_repn_m sig_type=std_logic lab=plate_repn}
 T {as Cband_repp} 420 -100 0 0 0.15 0.15 {}
