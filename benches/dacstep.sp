@@ -4,7 +4,7 @@ Kedlo DAC adjacent-code frequency step, both bands
 
 * supply and pins
 vsupply vdd 0 {vdd}
-vref ref_source 0 pulse(0 {vdd} 0 50p 50p 1.715n 3.529n)
+vref ref_source 0 0
 rref ref_source ref_in 50
 vrf rf_source 0 0
 rrf rf_source rf_in 50
@@ -22,156 +22,89 @@ bcode0 code0 0 v={vdd}*(floor(v(code_value)/1) - 2*floor(v(code_value)/2))
 
 * core
 xbias vdd 0 vbp bias
-xdac vdd 0 vbp code5 code4 code3 code2 code1 code0 dac_out dac
-vdac_sense dac_out vring 0
-xring vdd 0 vring inj s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t2p t2n ring
+xdac vdd 0 vbp code5 code4 code3 code2 code1 code0 iout dac
+vdac_sense iout ictl 0
+xring vdd 0 ictl injp injn vcn vcp s0p s0n s1p s1n s2p s2n s3p s3n ring
 xbank vdd 0 band s0p s0n s1p s1n s2p s2n s3p s3n band_bank
 
 * ring loads
-xpulse vdd 0 vring ref_in band inj_en inj ref_clk pulse_gen
-xmixi vdd 0 t0p t0n rf_in bb_ip bb_in mixer
-xmixq vdd 0 t2p t2n rf_in bb_qp bb_qn mixer
-xdiv vdd 0 t1p div_en div_out prescaler
-cdiv div_out 0 5f
-cclk ref_clk 0 5f
-
-* Holds vring at the running ring's average voltage during the DC sweep only. A ring at its DC point
-* sits near vdd, which pushes the DAC units into triode and would misstate every step.
-vhold hold 0 0.9
-rhold vring hold 1e12
+xpulse vdd 0 ref_in band inj_en vcn vcp injp injn ref_clk pulse_gen
+xmixi vdd 0 s0p s0n rf_in bb_ip bb_in mixer
+xmixq vdd 0 s2p s2n rf_in bb_qp bb_qn mixer
+xdiv vdd 0 s1p div_en div_out prescaler
 
 .ic v(s0p)={vdd} v(s0n)=0
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
+save s0p vdac_sense#branch
 
-* free-running runs at two codes in each band: frequency, DAC current and vring averaged over the same
-* window. The reference runs mid band, as calibration steps the code at a fixed reference rate. A phase
-* reads once the DAC has settled within 0.1% from the ring's start or a code step (dacsettle); the
-* ring's start kicks the DAC current by up to 70%. A band change at a fixed code halves or doubles the
-* reference rate with the frequency, so vring hardly moves and that phase starts sooner.
-let start_settle = 60e-9
-let step_settle = 70e-9
-let band_settle = 20e-9
+* DAC current over codes 0 to 63, at half-integer sweep values
+dc vcode 0.5 63.5 1
+let current = abs(i(vdac_sense))
+setplot const
+let current = dc1.current
+destroy all
+
+* free-running frequency at two codes in each band
 let lower_code = 2
 let upper_code = 61
 let frequency = vector(4)
-let run_current = vector(4)
-let run_vring = vector(4)
-let phase_band = vector(4)
-let phase_code = vector(4)
-compose phase_band values 0 1 1 0
-compose phase_code values 2 2 61 61
 let swing_ok = 1
-let phase_end = 0
-let phase = 0
-while phase lt 4
-  let band_now = phase_band[phase]
-  let code = phase_code[phase]
-  let run = 2*band_now + (code gt 2)
-  if band_now eq 0
+let run = 0
+let half = supply/2
+foreach band 0 1
+  if $band = 0
     alter vband dc=0
-    alter @vref[pulse] = [ 0 $&supply 0 50p 50p 3.479n 7.059n ]
-    let read = 40e-9
+    let base_stop = 30e-9
   else
     alter vband dc=$&supply
-    alter @vref[pulse] = [ 0 $&supply 0 50p 50p 1.715n 3.529n ]
-    let read = 20e-9
+    let base_stop = 15e-9
   end
-  if code gt 2
-    let read = 0.7*read
-  end
-  let code_point = code + 0.5
-  alter vcode dc=$&code_point
+  foreach code 2 61
+    let code_point = $code + 0.5
+    alter vcode dc=$&code_point
 
-  * about eight cycles at the slowest corner
-  let settled = phase_end + step_settle
-  if phase eq 0
-    let settled = start_settle
-  else
-    if code eq phase_code[phase - 1]
-      let settled = phase_end + band_settle
+    * about eight cycles at the slowest corner
+    let stop = base_stop
+    if $code > 2
+      let stop = 0.7*base_stop
     end
-  end
-  let phase_end = settled + read
-  delete all
-  stop when time > $&phase_end
-  if phase eq 0
-    * delete all clears save entries too, so the vectors to keep are named here, after it
-    save s0p vring vdac_sense#branch
-    tran 15p 2u 0 15p
-  else
-    resume
-  end
-  meas tran ring_average avg v(vring) from=$&settled to=$&phase_end
-  let half = ring_average/2
-  let period = -1
-  let t_first = -1
-  let t_last = -1
-  let top = 0
-  let bottom = supply
-  meas tran t_first when v(s0p)=$&half rise=2 td=$&settled
-  meas tran t_last when v(s0p)=$&half rise=6 td=$&settled
-  meas tran top max v(s0p) from=$&settled to=$&phase_end
-  meas tran bottom min v(s0p) from=$&settled to=$&phase_end
-  if t_first > 0
-    if t_last > t_first
-      let period = (t_last - t_first)/4
-      meas tran current_average avg vdac_sense#branch from=$&t_first to=$&t_last
-      meas tran vring_average avg v(vring) from=$&t_first to=$&t_last
+    let window_start = stop/3
+    tran 15p $&stop 0 15p
+    let period = -1
+    let top = 0
+    let bottom = supply
+    meas tran period trig v(s0p) val=$&half rise=3 targ v(s0p) val=$&half rise=7
+    meas tran top max v(s0p) from=$&window_start to=$&stop
+    meas tran bottom min v(s0p) from=$&window_start to=$&stop
+    if period <= 0
+      let swing_ok = 0
+    else
+      let frequency[run] = 4/period
     end
+    if top < 0.9*supply
+      let swing_ok = 0
+    end
+    if bottom > 0.1*supply
+      let swing_ok = 0
+    end
+    let run = run + 1
+    destroy all
   end
-  if period <= 0
-    let swing_ok = 0
-  else
-    let frequency[run] = 1/period
-    let run_current[run] = abs(current_average)
-    let run_vring[run] = vring_average
-  end
-  if top < 0.9*ring_average
-    let swing_ok = 0
-  end
-  if bottom > 0.1*ring_average
-    let swing_ok = 0
-  end
-  let phase = phase + 1
 end
 
-* the DC sweep has no time, so the stop conditions go first
-delete all
-destroy all
-
-* DAC current over codes 0 to 63 in each band, at half-integer sweep values, vring held at the band's average
-let current = vector(128)
-alter rhold resistance=1e-3
-foreach band 0 1
-  let first = 2*$band
-  let held = (run_vring[first] + run_vring[first + 1])/2
-  alter vhold dc=$&held
-  dc vcode 0.5 63.5 1
-  let band_current = abs(i(vdac_sense))
-  let offset = 64*$band
-  let index = 0
-  while index < 64
-    let const.current[offset + index] = band_current[index]
-    let index = index + 1
-  end
-  destroy all
-end
-
-* linear f(I) through the two runs, then the largest step magnitude
+* linear f(I) through the two runs, then the largest relative step; a falling step counts by its size
 let max_step_pct = 1000
 if swing_ok = 1
   let max_step_pct = 0
   foreach band 0 1
     let first = 2*$band
-    let offset = 64*$band
     let f_lower = frequency[first]
     let f_upper = frequency[first + 1]
-    let gain = (f_upper - f_lower)/(run_current[first + 1] - run_current[first])
-    let band_current = current[offset, offset + 63]
-    let f_code = f_lower + gain*(band_current - run_current[first])
+    let gain = (f_upper - f_lower)/(current[upper_code] - current[lower_code])
+    let f_code = f_lower + gain*(current - current[lower_code])
     let step = 100*abs(f_code[1,63] - f_code[0,62])/f_code[0,62]
     if maximum(step) > max_step_pct
       let max_step_pct = maximum(step)

@@ -10,7 +10,6 @@
 .csparam fref_point={fref_point}
 .csparam band_point={band_point}
 .csparam offset={offset_pct}
-.csparam lock_range={lock_range}
 
 * supplies and pins
 vdd vdd 0 {vdd}
@@ -51,39 +50,21 @@ set wr_vecnames
 let half = vsup/2
 let lo_target = 3*fref_point
 
-* The free-running phases run with the reference at the point's rate and injection off, as in
-* calibration. The lock range offsets the reference from a third of the chosen code's frequency,
-* which lies within half a code step of the point's rate, so the replica's load on vring differs
-* by less than 0.03% of frequency.
-
-* Search phases read 3 cycles 10 ns after a code change. That steers the search but is not settled:
-* after a 32-code step the DAC current takes up to about 62 ns to settle within 0.1%, and up to
-* about 50 ns after the ring starts (dacsettle). The search therefore ends in settled phases that
-* walk one code at a time from its nearest code until two adjacent codes straddle the target, and
-* only those choose the code. A one-code step across the major carry (31 to 32) settles within 0.1%
-* in up to about 30 ns.
+* Search phases: 10 ns after a code change, then 3 cycles, enough to pick the nearest code. The
+* lock range moves the reference from the chosen code's free-running frequency, so that code is
+* run once more with 30 ns to settle after the code step and 10 cycles (6 cycles moved the I/Q
+* error at +2% by 0.5 degrees). The 30 ns cover the current-fed DAC, which takes 20 to 30 ns.
 let settle_ns = 10
 let edges = 4
 let free_ns = 20
 if band_point eq 0
   let free_ns = 30
 end
-let step_settle_ns = 70
-let lsb_settle_ns = 30
-let start_settle_ns = 60
-let walk_edges = 4
-let walk_read_ns = 10
+let final_settle_ns = 30
+let final_edges = 11
+let final_ns = 48
 if band_point eq 0
-  let walk_read_ns = 20
-end
-* the lock range sets its reference from the chosen code's reading, over 10 cycles (6 cycles moved
-* the I/Q error at +2% by 0.5 degrees)
-if lock_range eq 1
-  let walk_edges = 11
-  let walk_read_ns = 18
-  if band_point eq 0
-    let walk_read_ns = 34
-  end
+  let final_ns = 64
 end
 let max_step = 20p
 
@@ -94,50 +75,15 @@ let max_step = 20p
 let code_low = 0
 let code_high = 63
 let runs_max = 7
-let walk_max = 6
-let codes = vector(runs_max + walk_max)
-let free = vector(runs_max + walk_max)
+let codes = vector(runs_max)
+let free = vector(runs_max)
 let next = 16
-let code_now = -1
-let changed = 0
-let step_size = 0
 let phase_end = 0
 let runs = 0
-let stage = 0
-let walk_first = 0
-let walk_step = 1
-let chosen = 0
 set tried_codes = ""
 set tried_mhz = ""
-set walk_codes = ""
-set walk_mhz = ""
 let searching = 1
-let running = 1
-while running
-  * a walk phase reads once the DAC has settled from the last code change and from the ring's start
-  let read_ns = free_ns - settle_ns
-  let count_edges = edges
-  if next ne code_now
-    let changed = phase_end
-    let step_size = abs(next - code_now)
-  end
-  let settled = phase_end + settle_ns*1e-9
-  if stage eq 1
-    let settled = changed + step_settle_ns*1e-9
-    if step_size le 1
-      let settled = changed + lsb_settle_ns*1e-9
-    end
-    if settled lt phase_end
-      let settled = phase_end
-    end
-    if settled lt start_settle_ns*1e-9
-      let settled = start_settle_ns*1e-9
-    end
-    let read_ns = walk_read_ns
-    let count_edges = walk_edges
-  end
-  let phase_end = settled + read_ns*1e-9
-
+while searching
   let code = next
   alter vc5 dc = floor(code/32)*vsup
   alter vc4 dc = (floor(code/16) - 2*floor(code/32))*vsup
@@ -145,6 +91,8 @@ while running
   alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
   alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
   alter vc0 dc = (code - 2*floor(code/2))*vsup
+  let settled = phase_end + settle_ns*1e-9
+  let phase_end = phase_end + free_ns*1e-9
   delete all
   stop when time > $&phase_end
   if runs eq 0
@@ -161,216 +109,170 @@ while running
   meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
-  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&count_edges td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&edges td=$&settled
   if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
     echo "error: no full-swing free-running LO at code $&code"
     quit 1
   end
   let codes[runs] = code
-  let free[runs] = (count_edges - 1)/(edge_last - edge_first)
-  let code_now = code
+  let free[runs] = (edges - 1)/(edge_last - edge_first)
   let mhz = free[runs]/1e6
+  set tried_codes = "$tried_codes $&code"
+  set tried_mhz = "$tried_mhz $&mhz"
   let runs = runs + 1
 
-  * walk: one code at a time in the direction of the target, until two settled runs straddle it
-  if stage eq 1
-    set walk_codes = "$walk_codes $&code"
-    set walk_mhz = "$walk_mhz $&mhz"
-    let latest = runs - 1
-    if latest eq walk_first
-      let walk_step = 1
-      if free[latest] ge lo_target
-        let walk_step = -1
+  * nearest runs below and at or above the target, and the nearest overall. Runs with equal
+  * frequencies are told apart by code as on a rising curve, so a flat stretch still narrows.
+  let below = -1
+  let above = -1
+  let nearest = 0
+  let index = 0
+  while index lt runs
+    if free[index] lt lo_target
+      if below lt 0
+        let below = index
+      else
+        if free[index] gt free[below] or (free[index] eq free[below] and codes[index] gt codes[below])
+          let below = index
+        end
       end
     else
-      if (free[latest] ge lo_target) ne (free[latest - 1] ge lo_target)
-        let running = 0
+      if above lt 0
+        let above = index
+      else
+        if free[index] lt free[above] or (free[index] eq free[above] and codes[index] lt codes[above])
+          let above = index
+        end
       end
     end
-    let next = code + walk_step
-    if next lt code_low or next gt code_high
-      let running = 0
+    if abs(free[index] - lo_target) lt abs(free[nearest] - lo_target)
+      let nearest = index
     end
-    if running and runs - walk_first ge walk_max
-      echo "note: walk stopped after $&walk_max settled runs: codes$walk_codes at$walk_mhz MHz"
-      let running = 0
+    let index = index + 1
+  end
+
+  * next code: 48 after the first run, then the secant through the two nearest runs. Inside a
+  * straddling pair, a secant step that does not land strictly inside is replaced by
+  * interpolation between the pair. Without a pair, a flat or falling secant goes to the end code.
+  let bracket = (below ge 0) and (above ge 0)
+  if runs eq 1
+    let next = 48
+  else
+    let second = 0
+    if nearest eq 0
+      let second = 1
     end
-    if running eq 0
-      let chosen = walk_first
-      let index = walk_first
-      while index lt runs
-        if abs(free[index] - lo_target) lt abs(free[chosen] - lo_target)
-          let chosen = index
+    let index = 0
+    while index lt runs
+      if index ne nearest
+        if abs(free[index] - lo_target) lt abs(free[second] - lo_target)
+          let second = index
         end
-        let index = index + 1
+      end
+      let index = index + 1
+    end
+    let code_end = code_high
+    if above ge 0
+      let code_end = code_low
+    end
+    let next = code_end
+    let slope = (free[nearest] - free[second])/(codes[nearest] - codes[second])
+    if slope gt 0
+      let next = floor(codes[nearest] + (lo_target - free[nearest])/slope + 0.5)
+      if next lt code_low
+        let next = code_low
+      end
+      if next gt code_high
+        let next = code_high
+      end
+    end
+    if bracket
+      let code_below = codes[below]
+      let code_above = codes[above]
+      let free_below = free[below]
+      let free_above = free[above]
+      let pair_low = code_below
+      let pair_high = code_above
+      if code_above lt code_below
+        let pair_low = code_above
+        let pair_high = code_below
+      end
+      if slope le 0 or next le pair_low or next ge pair_high
+        let next = floor(code_below + (lo_target - free_below)*(code_above - code_below)/(free_above - free_below) + 0.5)
+      end
+      if pair_high - pair_low le 1
+        let searching = 0
       end
     end
   end
 
-  if stage eq 0
-    set tried_codes = "$tried_codes $&code"
-    set tried_mhz = "$tried_mhz $&mhz"
-
-    * nearest runs below and at or above the target, and the nearest overall. Runs with equal
-    * frequencies are told apart by code as on a rising curve, so a flat stretch still narrows.
-    let below = -1
-    let above = -1
-    let nearest = 0
+  * a code already run ends a bracketed search when it is one of the pair, halves the pair
+  * when it lies inside (a curve that is not monotonic), and otherwise moves the search one
+  * code on from the nearest run, or to the end code
+  if searching
+    let repeated = 0
     let index = 0
     while index lt runs
-      if free[index] lt lo_target
-        if below lt 0
-          let below = index
-        else
-          if free[index] gt free[below] or (free[index] eq free[below] and codes[index] gt codes[below])
-            let below = index
-          end
-        end
-      else
-        if above lt 0
-          let above = index
-        else
-          if free[index] lt free[above] or (free[index] eq free[above] and codes[index] lt codes[above])
-            let above = index
-          end
-        end
-      end
-      if abs(free[index] - lo_target) lt abs(free[nearest] - lo_target)
-        let nearest = index
+      if codes[index] eq next
+        let repeated = 1
       end
       let index = index + 1
     end
-
-    * next code: 48 after the first run, then the secant through the two nearest runs. Inside a
-    * straddling pair, a secant step that does not land strictly inside is replaced by
-    * interpolation between the pair. Without a pair, a flat or falling secant goes to the end code.
-    let bracket = (below ge 0) and (above ge 0)
-    if runs eq 1
-      let next = 48
-    else
-      let second = 0
-      if nearest eq 0
-        let second = 1
-      end
-      let index = 0
-      while index lt runs
-        if index ne nearest
-          if abs(free[index] - lo_target) lt abs(free[second] - lo_target)
-            let second = index
+    if repeated and bracket
+      let searching = 0
+      if next gt pair_low and next lt pair_high
+        let next = floor((pair_low + pair_high)/2)
+        let searching = 1
+        let index = 0
+        while index lt runs
+          if codes[index] eq next
+            let searching = 0
           end
-        end
-        let index = index + 1
-      end
-      let code_end = code_high
-      if above ge 0
-        let code_end = code_low
-      end
-      let next = code_end
-      let slope = (free[nearest] - free[second])/(codes[nearest] - codes[second])
-      if slope gt 0
-        let next = floor(codes[nearest] + (lo_target - free[nearest])/slope + 0.5)
-        if next lt code_low
-          let next = code_low
-        end
-        if next gt code_high
-          let next = code_high
-        end
-      end
-      if bracket
-        let code_below = codes[below]
-        let code_above = codes[above]
-        let free_below = free[below]
-        let free_above = free[above]
-        let pair_low = code_below
-        let pair_high = code_above
-        if code_above lt code_below
-          let pair_low = code_above
-          let pair_high = code_below
-        end
-        if slope le 0 or next le pair_low or next ge pair_high
-          let next = floor(code_below + (lo_target - free_below)*(code_above - code_below)/(free_above - free_below) + 0.5)
-        end
-        if pair_high - pair_low le 1
-          let searching = 0
+          let index = index + 1
         end
       end
     end
-
-    * a code already run ends a bracketed search when it is one of the pair, halves the pair
-    * when it lies inside (a curve that is not monotonic), and otherwise moves the search one
-    * code on from the nearest run, or to the end code
-    if searching
+    if repeated and bracket eq 0
+      let next = codes[nearest] + 1
+      if above ge 0
+        let next = codes[nearest] - 1
+      end
       let repeated = 0
       let index = 0
       while index lt runs
-        if codes[index] eq next
+        if codes[index] eq next or next lt code_low or next gt code_high
           let repeated = 1
         end
         let index = index + 1
       end
-      if repeated and bracket
-        let searching = 0
-        if next gt pair_low and next lt pair_high
-          let next = floor((pair_low + pair_high)/2)
-          let searching = 1
-          let index = 0
-          while index lt runs
-            if codes[index] eq next
-              let searching = 0
-            end
-            let index = index + 1
-          end
-        end
-      end
-      if repeated and bracket eq 0
-        let next = codes[nearest] + 1
-        if above ge 0
-          let next = codes[nearest] - 1
-        end
+      if repeated
+        let next = code_end
         let repeated = 0
         let index = 0
         while index lt runs
-          if codes[index] eq next or next lt code_low or next gt code_high
+          if codes[index] eq next
             let repeated = 1
           end
           let index = index + 1
         end
-        if repeated
-          let next = code_end
-          let repeated = 0
-          let index = 0
-          while index lt runs
-            if codes[index] eq next
-              let repeated = 1
-            end
-            let index = index + 1
-          end
-        end
-        if repeated
-          let target_mhz = lo_target/1e6
-          echo "error: no code brackets $&target_mhz MHz at $&vsup V and $temp C: codes$tried_codes at$tried_mhz MHz"
-          echo "no corner name reaches a deck; the title of this run reads: $curplottitle"
-          quit 1
-        end
+      end
+      if repeated
+        let target_mhz = lo_target/1e6
+        echo "error: no code brackets $&target_mhz MHz at $&vsup V and $temp C: codes$tried_codes at$tried_mhz MHz"
+        echo "no corner name reaches a deck; the title of this run reads: $curplottitle"
+        quit 1
       end
     end
-    if searching and runs ge runs_max
-      echo "note: code search stopped after $&runs runs: codes$tried_codes at$tried_mhz MHz"
-      let searching = 0
-    end
-
-    * the walk starts from the search's nearest code
-    if searching eq 0
-      let stage = 1
-      let walk_first = runs
-      let next = codes[nearest]
-    end
+  end
+  if searching and runs ge runs_max
+    echo "note: code search stopped after $&runs runs: codes$tried_codes at$tried_mhz MHz"
+    let searching = 0
   end
 end
 
-* lock from the settled run nearest 3x the reference
-let code = codes[chosen]
-let free_code = free[chosen]
+* lock from the run nearest 3x the reference
+let code = codes[nearest]
+let free_code = free[nearest]
 alter vc5 dc = floor(code/32)*vsup
 alter vc4 dc = (floor(code/16) - 2*floor(code/32))*vsup
 alter vc3 dc = (floor(code/8) - 2*floor(code/16))*vsup
@@ -378,9 +280,31 @@ alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
 alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
 alter vc0 dc = (code - 2*floor(code/2))*vsup
 
+* chosen code once more, settled, for the lock range
+if offset ne 0
+  let settled = phase_end + final_settle_ns*1e-9
+  let phase_end = phase_end + final_ns*1e-9
+  delete all
+  stop when time > $&phase_end
+  resume
+  let swing_min = vsup
+  let swing_max = 0
+  let edge_first = 0
+  let edge_last = 1
+  meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
+  meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
+  meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&final_edges td=$&settled
+  if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
+    echo "error: no full-swing free-running LO at code $&code after the search"
+    quit 1
+  end
+  let free_code = (final_edges - 1)/(edge_last - edge_first)
+end
+
 * reference: the point itself, or offset from a third of the free-running frequency
 let fref = fref_point
-if lock_range eq 1
+if offset ne 0
   let fref = free_code/3*(1 + offset/100)
 end
 let ref_period = 1/fref
@@ -408,8 +332,6 @@ let free_48 = free[1]
 echo "free_16 = $&free_16" >> lock_setup.txt
 echo "free_48 = $&free_48" >> lock_setup.txt
 echo "offset_pct = $&offset" >> lock_setup.txt
-let walk_runs = runs - walk_first
-echo "walk_runs = $&walk_runs" >> lock_setup.txt
 wrdata lock.dat v(xk.xmixi.gp) v(xk.xmixq.gp) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) i(vdd)
 echo "free-running at code $&code: $&free_code Hz"
 .endc

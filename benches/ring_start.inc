@@ -9,18 +9,19 @@ vcode3 code3 0 pwl(0 {power_on*vdd*(floor(code/8)-2*floor(code/16))} 100n {vdd*(
 vcode2 code2 0 pwl(0 {power_on*vdd*(floor(code/4)-2*floor(code/8))} 100n {vdd*(floor(code/4)-2*floor(code/8))})
 vcode1 code1 0 pwl(0 {power_on*vdd*(floor(code/2)-2*floor(code/4))} 100n {vdd*(floor(code/2)-2*floor(code/4))})
 vcode0 code0 0 pwl(0 {power_on*vdd*(code-2*floor(code/2))} 100n {vdd*(code-2*floor(code/2))})
-vinj inj 0 0
+vinjp injp 0 0
+vinjn injn 0 pwl(0 {power_on*vdd} 100n {vdd})
 
-xcore vdd 0 band code5 code4 code3 code2 code1 code0 inj vring
-+ s0p s0n s1p s1n s2p s2n s3p s3n t0p t0n t1p t2p t2n kedlo_core
+xcore vdd 0 band code5 code4 code3 code2 code1 code0 injp injn vcn vcp
++ s0p s0n s1p s1n s2p s2n s3p s3n kedlo_core
 
-* mixer and prescaler input inverters on the taps
-xload0p vdd 0 t0p input
-xload0n vdd 0 t0n input
-xload1p vdd 0 t1p input
-xload2p vdd 0 t2p input
-xload2n vdd 0 t2n input
-.subckt input vdd vss in
+* mixer and prescaler input buffers
+xload0p vdd 0 s0p tap
+xload0n vdd 0 s0n tap
+xload1p vdd 0 s1p tap
+xload2p vdd 0 s2p tap
+xload2n vdd 0 s2n tap
+.subckt tap vdd vss in
 xdown out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xup out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends
@@ -36,14 +37,14 @@ ikick s0n 0 dc 0 trrandom(1 50p 0 2n 0)
 
 .control
 set num_threads=1
-save s0p t0p vring
+save s0p s0n
 let ramp_end = 100n*(1 - power_on)
 let level = 0.5*vdd
 let start_ns = 10000
 
-* Started means three cycles in a row at the tap, each within 10% of their mean period and shorter than
-* 6 ns, with s0p swinging from below 0.1 to above 0.85 of vring in them. A single slow rise, such as a ring
-* that sits high for a while before it oscillates, is not a start.
+* Started means three cycles in a row, each within 10% of their mean period and shorter than 6 ns, with
+* s0p swinging from below 0.1 to above 0.9 of vdd in them. A single slow rise, such as a ring that sits
+* high for a while before it oscillates, is not a start.
 let edges = vector(4)
 let next_rise = 1
 let finish = ramp_end + 20n
@@ -53,7 +54,7 @@ while finish lt 3.001u
   let found = 1
   while found eq 1
     let t_rise = -1
-    meas tran t_rise when v(t0p)=$&level rise=$&next_rise td=$&ramp_end
+    meas tran t_rise when v(s0p)=$&level rise=$&next_rise td=$&ramp_end
     if t_rise lt 0
       let found = 0
     else
@@ -73,8 +74,7 @@ while finish lt 3.001u
           let to = edges[3]
           meas tran swing_top max v(s0p) from=$&from to=$&to
           meas tran swing_bottom min v(s0p) from=$&from to=$&to
-          meas tran supply_ring avg v(vring) from=$&from to=$&to
-          if swing_top gt 0.85*supply_ring and swing_bottom lt 0.1*supply_ring
+          if swing_top gt 0.9*vdd and swing_bottom lt 0.1*vdd
             let start_ns = (edges[0] - ramp_end)*1e9
             let found = 0
           end
@@ -92,6 +92,6 @@ while finish lt 3.001u
     resume
   end
 end
-wrdata ringstart.txt v(s0p) v(t0p)
+wrdata ringstart.txt v(s0p) v(s0n)
 echo "start_ns = $&start_ns"
 .endc

@@ -4,11 +4,11 @@ Kedlo free-running frequency at code 32 over temperature, both bands
 
 vsupply vdd 0 {vdd}
 * the reference runs as in calibration, mid band, with injection off
-vrefsrc ref_src 0 pulse(0 {vdd} 0 50p 50p 1.715n 3.529n)
+vrefsrc ref_src 0 pulse(0 {vdd} 0 50p 50p 3.48n 7.06n)
 rref ref_src ref_in 50
 vrfsrc rf_src 0 0
 rrf rf_src rf_in 50
-vband band 0 {vdd}
+vband band 0 0
 vinj inj_en 0 0
 vdiv div_en 0 0
 vcode5 code5 0 {vdd}
@@ -42,58 +42,44 @@ let temps[2] = 85
 let low = vector(3)
 let high = vector(3)
 
-* One run at each temperature: high band from the ring's start, then low band, each read once the
-* DAC has settled within 0.1% (dacsettle), with the reference mid band. The band change halves the
-* reference rate with the frequency, so the ring and the replica draw the same charge per second
-* and vring hardly moves.
-let start_settle = 60n
-let band_settle = 20n
-let index = 0
-while index lt 3
-  let celsius = temps[index]
-  set temp = $&celsius
-  alter vband dc=$&vdd
-  alter @vrefsrc[pulse] = [ 0 $&vdd 0 50p 50p 1.715n 3.529n ]
-  set label = cold
-  if index eq 1
-    set label = room
+foreach band 0 1
+  if $band eq 0
+    alter vband dc=0
+    alter @vrefsrc[pulse] = [ 0 $&vdd 0 50p 50p 3.479n 7.059n ]
+    set name = low
+    set stop = 30n
+    let cycles = 4
+  else
+    alter vband dc=$&vdd
+    alter @vrefsrc[pulse] = [ 0 $&vdd 0 50p 50p 1.715n 3.529n ]
+    set name = high
+    set stop = 17n
+    let cycles = 5
   end
-  if index eq 2
-    set label = hot
-  end
-  let phase_end = 0
-  foreach band 1 0
-    if $band eq 1
-      set name = high
-      let cycles = 5
-      let settled = start_settle
-      let read = 20n
-    else
-      set name = low
-      let cycles = 4
-      let settled = phase_end + band_settle
-      let read = 30n
-      alter vband dc=0
-      alter @vrefsrc[pulse] = [ 0 $&vdd 0 50p 50p 3.479n 7.059n ]
+  let index = 0
+  while index lt 3
+    let celsius = temps[index]
+    set temp = $&celsius
+    set label = cold
+    if index eq 1
+      set label = room
     end
-    let phase_end = settled + read
-    delete all
-    stop when time > $&phase_end
-    if $band eq 1
-      * delete all clears save entries too, so the vector to keep is named here, after it
-      save xip.xmixi.gp
-      tran 20p 2u
-    else
-      resume
+    if index eq 2
+      set label = hot
     end
+    tran 20p $stop
 
-    * full swing at the I mixer gate over the window, which must close inside the phase
+    * full swing at the I mixer gate twice before the window opens, and again inside it
+    let t_top = -1
+    let t_bottom = -1
     let t_start = -1
     let t_end = -1
-    let last = 1 + cycles
-    meas tran t_start when v(xip.xmixi.gp)=$&level rise=1 td=$&settled
-    meas tran t_end when v(xip.xmixi.gp)=$&level rise=$&last td=$&settled
-    let ok = (t_start gt settled) and (t_end gt t_start) and (t_end lt phase_end)
+    let last = 3 + cycles
+    meas tran t_top when v(xip.xmixi.gp)=$&top rise=2
+    meas tran t_bottom when v(xip.xmixi.gp)=$&bottom fall=2
+    meas tran t_start when v(xip.xmixi.gp)=$&level rise=3
+    meas tran t_end when v(xip.xmixi.gp)=$&level rise=$&last
+    let ok = (t_top gt 0) and (t_bottom gt 0) and (t_start gt t_top) and (t_start gt t_bottom) and (t_end gt t_start)
     if ok
       meas tran swing_max max v(xip.xmixi.gp) from=$&t_start to=$&t_end
       meas tran swing_min min v(xip.xmixi.gp) from=$&t_start to=$&t_end
@@ -110,9 +96,8 @@ while index lt 3
     else
       let high[index] = mhz
     end
+    let index = index + 1
   end
-  destroy all
-  let index = index + 1
 end
 
 * spread: half the range over the middle of the range, so 2 reads as +-2%;

@@ -66,71 +66,26 @@ let ref_period = 1/fref
 let lo_target = 3*fref
 
 * free-running runs with injection blocked, from presets 16 and 48 toward a count of 196.5,
-* one step above the dead band. The search is the lock deck's, with preset 0 left out, and so is
-* the walk of settled phases that chooses the preset.
+* one step above the dead band. The search is the lock deck's, with preset 0 left out.
 let count_target = 196.5*fref/64
-* Each phase holds reset for 5 ns, and the preset reaches the pins about 8 ns after release. A
-* search phase reads 6 cycles from 30 ns, which steers the search but is not settled. A walk phase
-* reads only once the DAC has settled within 0.1% after the code reaches the pins, as in the lock
-* decks.
+* Each phase holds reset for 5 ns, and the preset reaches the pins about 8 ns after release.
+* The frequency is within 0.1% some 10 ns later, and 6 cycles fit down to 400 MHz.
 let free_ns = 45
 let settle_ns = 30
 let edges = 7
-let pins_ns = 13
-let step_settle_ns = 70
-let lsb_settle_ns = 30
-let start_settle_ns = 60
-let walk_edges = 7
-let walk_read_ns = 15
 let max_step = 20p
 let code_low = 1
 let code_high = 63
 let runs_max = 7
-let walk_max = 6
-let codes = vector(runs_max + walk_max)
-let free = vector(runs_max + walk_max)
+let codes = vector(runs_max)
+let free = vector(runs_max)
 let next = 16
-let code_now = -1
-let changed = 0
-let step_size = 0
 let phase_end = 0
 let runs = 0
-let stage = 0
-let walk_first = 0
-let walk_step = 1
-let chosen = 0
 set tried_codes = ""
 set tried_mhz = ""
-set walk_codes = ""
-set walk_mhz = ""
 let searching = 1
-let running = 1
-while running
-  * a walk phase reads once the DAC has settled from the last code change and from the ring's start
-  let phase_start = phase_end
-  let release = phase_start + 5n
-  if next ne code_now
-    let changed = phase_start + pins_ns*1e-9
-    let step_size = abs(next - code_now)
-  end
-  let settled = phase_start + settle_ns*1e-9
-  let phase_end = phase_start + free_ns*1e-9
-  let count_edges = edges
-  if stage eq 1
-    let settled = changed + step_settle_ns*1e-9
-    if step_size le 1
-      let settled = changed + lsb_settle_ns*1e-9
-    end
-    if settled lt phase_start + settle_ns*1e-9
-      let settled = phase_start + settle_ns*1e-9
-    end
-    if settled lt start_settle_ns*1e-9
-      let settled = start_settle_ns*1e-9
-    end
-    let phase_end = settled + walk_read_ns*1e-9
-    let count_edges = walk_edges
-  end
-
+while searching
   let code = next
   alter vp5 dc = floor(code/32)*vsup
   alter vp4 dc = (floor(code/16) - 2*floor(code/32))*vsup
@@ -139,6 +94,9 @@ while running
   alter vp1 dc = (floor(code/2) - 2*floor(code/4))*vsup
   alter vp0 dc = (code - 2*floor(code/2))*vsup
   alter vrst dc = 0
+  let release = phase_end + 5n
+  let settled = phase_end + settle_ns*1e-9
+  let phase_end = phase_end + free_ns*1e-9
   delete all
   stop when time > $&release
   if runs eq 0
@@ -159,217 +117,173 @@ while running
   meas tran swing_min min v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran swing_max max v(xk.xmixi.gp) from=$&settled to=$&phase_end
   meas tran edge_first when v(xk.xmixi.gp)=half rise=1 td=$&settled
-  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&count_edges td=$&settled
+  meas tran edge_last when v(xk.xmixi.gp)=half rise=$&edges td=$&settled
   if swing_min gt 0.1*vsup or swing_max lt 0.9*vsup or edge_last gt phase_end
     echo "error: no full-swing free-running LO at preset $&code"
     quit 1
   end
   let codes[runs] = code
-  let free[runs] = (count_edges - 1)/(edge_last - edge_first)
-  let code_now = code
+  let free[runs] = (edges - 1)/(edge_last - edge_first)
   let mhz = free[runs]/1e6
+  set tried_codes = "$tried_codes $&code"
+  set tried_mhz = "$tried_mhz $&mhz"
   let runs = runs + 1
 
-  * walk: one code at a time in the direction of the target, until two settled runs straddle it
-  if stage eq 1
-    set walk_codes = "$walk_codes $&code"
-    set walk_mhz = "$walk_mhz $&mhz"
-    let latest = runs - 1
-    if latest eq walk_first
-      let walk_step = 1
-      if free[latest] ge count_target
-        let walk_step = -1
+  * nearest runs below and at or above the target, and the nearest overall. Runs with equal
+  * frequencies are told apart by code as on a rising curve, so a flat stretch still narrows.
+  let below = -1
+  let above = -1
+  let nearest = 0
+  let index = 0
+  while index lt runs
+    if free[index] lt count_target
+      if below lt 0
+        let below = index
+      else
+        if free[index] gt free[below] or (free[index] eq free[below] and codes[index] gt codes[below])
+          let below = index
+        end
       end
     else
-      if (free[latest] ge count_target) ne (free[latest - 1] ge count_target)
-        let running = 0
+      if above lt 0
+        let above = index
+      else
+        if free[index] lt free[above] or (free[index] eq free[above] and codes[index] lt codes[above])
+          let above = index
+        end
       end
     end
-    let next = code + walk_step
-    if next lt code_low or next gt code_high
-      let running = 0
+    if abs(free[index] - count_target) lt abs(free[nearest] - count_target)
+      let nearest = index
     end
-    if running and runs - walk_first ge walk_max
-      echo "note: walk stopped after $&walk_max settled runs: codes$walk_codes at$walk_mhz MHz"
-      let running = 0
+    let index = index + 1
+  end
+
+  * next code: 48 after the first run, then the secant through the two nearest runs. Inside a
+  * straddling pair, a secant step that does not land strictly inside is replaced by
+  * interpolation between the pair. Without a pair, a flat or falling secant goes to the end code.
+  let bracket = (below ge 0) and (above ge 0)
+  if runs eq 1
+    let next = 48
+  else
+    let second = 0
+    if nearest eq 0
+      let second = 1
     end
-    if running eq 0
-      let chosen = walk_first
-      let index = walk_first
-      while index lt runs
-        if abs(free[index] - count_target) lt abs(free[chosen] - count_target)
-          let chosen = index
+    let index = 0
+    while index lt runs
+      if index ne nearest
+        if abs(free[index] - count_target) lt abs(free[second] - count_target)
+          let second = index
         end
-        let index = index + 1
+      end
+      let index = index + 1
+    end
+    let code_end = code_high
+    if above ge 0
+      let code_end = code_low
+    end
+    let next = code_end
+    let slope = (free[nearest] - free[second])/(codes[nearest] - codes[second])
+    if slope gt 0
+      let next = floor(codes[nearest] + (count_target - free[nearest])/slope + 0.5)
+      if next lt code_low
+        let next = code_low
+      end
+      if next gt code_high
+        let next = code_high
+      end
+    end
+    if bracket
+      let code_below = codes[below]
+      let code_above = codes[above]
+      let free_below = free[below]
+      let free_above = free[above]
+      let pair_low = code_below
+      let pair_high = code_above
+      if code_above lt code_below
+        let pair_low = code_above
+        let pair_high = code_below
+      end
+      if slope le 0 or next le pair_low or next ge pair_high
+        let next = floor(code_below + (count_target - free_below)*(code_above - code_below)/(free_above - free_below) + 0.5)
+      end
+      if pair_high - pair_low le 1
+        let searching = 0
       end
     end
   end
 
-  if stage eq 0
-    set tried_codes = "$tried_codes $&code"
-    set tried_mhz = "$tried_mhz $&mhz"
-    * nearest runs below and at or above the target, and the nearest overall. Runs with equal
-    * frequencies are told apart by code as on a rising curve, so a flat stretch still narrows.
-    let below = -1
-    let above = -1
-    let nearest = 0
+  * a code already run ends a bracketed search when it is one of the pair, halves the pair
+  * when it lies inside (a curve that is not monotonic), and otherwise moves the search one
+  * code on from the nearest run, or to the end code
+  if searching
+    let repeated = 0
     let index = 0
     while index lt runs
-      if free[index] lt count_target
-        if below lt 0
-          let below = index
-        else
-          if free[index] gt free[below] or (free[index] eq free[below] and codes[index] gt codes[below])
-            let below = index
-          end
-        end
-      else
-        if above lt 0
-          let above = index
-        else
-          if free[index] lt free[above] or (free[index] eq free[above] and codes[index] lt codes[above])
-            let above = index
-          end
-        end
-      end
-      if abs(free[index] - count_target) lt abs(free[nearest] - count_target)
-        let nearest = index
+      if codes[index] eq next
+        let repeated = 1
       end
       let index = index + 1
     end
-
-    * next code: 48 after the first run, then the secant through the two nearest runs. Inside a
-    * straddling pair, a secant step that does not land strictly inside is replaced by
-    * interpolation between the pair. Without a pair, a flat or falling secant goes to the end code.
-    let bracket = (below ge 0) and (above ge 0)
-    if runs eq 1
-      let next = 48
-    else
-      let second = 0
-      if nearest eq 0
-        let second = 1
-      end
-      let index = 0
-      while index lt runs
-        if index ne nearest
-          if abs(free[index] - count_target) lt abs(free[second] - count_target)
-            let second = index
+    if repeated and bracket
+      let searching = 0
+      if next gt pair_low and next lt pair_high
+        let next = floor((pair_low + pair_high)/2)
+        let searching = 1
+        let index = 0
+        while index lt runs
+          if codes[index] eq next
+            let searching = 0
           end
-        end
-        let index = index + 1
-      end
-      let code_end = code_high
-      if above ge 0
-        let code_end = code_low
-      end
-      let next = code_end
-      let slope = (free[nearest] - free[second])/(codes[nearest] - codes[second])
-      if slope gt 0
-        let next = floor(codes[nearest] + (count_target - free[nearest])/slope + 0.5)
-        if next lt code_low
-          let next = code_low
-        end
-        if next gt code_high
-          let next = code_high
-        end
-      end
-      if bracket
-        let code_below = codes[below]
-        let code_above = codes[above]
-        let free_below = free[below]
-        let free_above = free[above]
-        let pair_low = code_below
-        let pair_high = code_above
-        if code_above lt code_below
-          let pair_low = code_above
-          let pair_high = code_below
-        end
-        if slope le 0 or next le pair_low or next ge pair_high
-          let next = floor(code_below + (count_target - free_below)*(code_above - code_below)/(free_above - free_below) + 0.5)
-        end
-        if pair_high - pair_low le 1
-          let searching = 0
+          let index = index + 1
         end
       end
     end
-
-    * a code already run ends a bracketed search when it is one of the pair, halves the pair
-    * when it lies inside (a curve that is not monotonic), and otherwise moves the search one
-    * code on from the nearest run, or to the end code
-    if searching
+    if repeated and bracket eq 0
+      let next = codes[nearest] + 1
+      if above ge 0
+        let next = codes[nearest] - 1
+      end
       let repeated = 0
       let index = 0
       while index lt runs
-        if codes[index] eq next
+        if codes[index] eq next or next lt code_low or next gt code_high
           let repeated = 1
         end
         let index = index + 1
       end
-      if repeated and bracket
-        let searching = 0
-        if next gt pair_low and next lt pair_high
-          let next = floor((pair_low + pair_high)/2)
-          let searching = 1
-          let index = 0
-          while index lt runs
-            if codes[index] eq next
-              let searching = 0
-            end
-            let index = index + 1
-          end
-        end
-      end
-      if repeated and bracket eq 0
-        let next = codes[nearest] + 1
-        if above ge 0
-          let next = codes[nearest] - 1
-        end
+      if repeated
+        let next = code_end
         let repeated = 0
         let index = 0
         while index lt runs
-          if codes[index] eq next or next lt code_low or next gt code_high
+          if codes[index] eq next
             let repeated = 1
           end
           let index = index + 1
         end
-        if repeated
-          let next = code_end
-          let repeated = 0
-          let index = 0
-          while index lt runs
-            if codes[index] eq next
-              let repeated = 1
-            end
-            let index = index + 1
-          end
-        end
-        if repeated
-          let target_mhz = count_target/1e6
-          echo "error: no code brackets $&target_mhz MHz at $&vsup V and $temp C: codes$tried_codes at$tried_mhz MHz"
-          echo "no corner name reaches a deck; the title of this run reads: $curplottitle"
-          quit 1
-        end
+      end
+      if repeated
+        let target_mhz = count_target/1e6
+        echo "error: no code brackets $&target_mhz MHz at $&vsup V and $temp C: codes$tried_codes at$tried_mhz MHz"
+        echo "no corner name reaches a deck; the title of this run reads: $curplottitle"
+        quit 1
       end
     end
-    if searching and runs ge runs_max
-      echo "note: code search stopped after $&runs runs: codes$tried_codes at$tried_mhz MHz"
-      let searching = 0
-    end
-
-    * the walk starts from the search's nearest code
-    if searching eq 0
-      let stage = 1
-      let walk_first = runs
-      let next = codes[nearest]
-    end
+  end
+  if searching and runs ge runs_max
+    echo "note: code search stopped after $&runs runs: codes$tried_codes at$tried_mhz MHz"
+    let searching = 0
   end
 end
 
-* preset: of the settled codes, the lowest count that still reads 195 or more with a count of quantisation
 let last = runs - 1
+
+* preset: of the codes run, the lowest count that still reads 195 or more with a count of quantisation
 let preset = 63
 let preset_free = 1e12
-let index = walk_first
+let index = 0
 while index le last
   if free[index] ge 195.6*fref/64 and free[index] lt preset_free
     let preset = codes[index]
@@ -431,10 +345,6 @@ echo "cal_start = $&cal_start" >> top_setup.txt
 echo "cal_stop = $&cal_stop" >> top_setup.txt
 let free_16 = free[0]
 let free_48 = free[1]
-let walk_runs = runs - walk_first
-let walk_nearest = codes[chosen]
-echo "walk_runs = $&walk_runs" >> top_setup.txt
-echo "walk_nearest = $&walk_nearest" >> top_setup.txt
 echo "free_16 = $&free_16" >> top_setup.txt
 echo "free_48 = $&free_48" >> top_setup.txt
 wrdata top.dat v(xk.xmixi.gp) v(inj_en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)

@@ -160,8 +160,7 @@ def main(arguments=None):
         return 1
 
     text = ["Crossed corners, schematic, nominal devices (no mismatch). Frequencies in MHz at codes 2 "
-            "and 61, with the reference at the band's bottom and top, bias start-up from a 0.1 us ramp, "
-            "ring start at code 0 in the low band.", "",
+            "and 61, bias start-up from a 0.1 us ramp, ring start at code 0 in the low band.", "",
             table(results), ""]
     failed = failure_list(results)
     text += ["Points that fail:", ""] + [f"- {line}" for line in failed] if failed else ["Every point passes."]

@@ -53,8 +53,7 @@ def table(results):
 def main():
     run()
     results = {corner: read_corner(corner) for corner in CORNERS}
-    print("Free-running frequency in MHz, schematic, nominal devices (no mismatch), reference at the "
-          "band's bottom for code 2, mid band for code 32 and top for code 61")
+    print("Free-running frequency in MHz, schematic, nominal devices (no mismatch)")
     print(table(results))
     return 0
 

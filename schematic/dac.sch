@@ -22,12 +22,12 @@ C {devices/ipin.sym} -400 -620 0 0 {name=p8 lab=code1}
 C {devices/lab_pin.sym} -400 -620 0 0 {name=l8 sig_type=std_logic lab=code1}
 C {devices/ipin.sym} -400 -580 0 0 {name=p9 lab=code0}
 C {devices/lab_pin.sym} -400 -580 0 0 {name=l9 sig_type=std_logic lab=code0}
-C {devices/opin.sym} -400 -540 0 0 {name=p10 lab=vring}
-C {devices/lab_pin.sym} -400 -540 0 0 {name=l10 sig_type=std_logic lab=vring}
-T {Base, 62 units} 0 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=Mbase[61:0]
-l=0.7u
-w=20u
+C {devices/opin.sym} -400 -540 0 0 {name=p10 lab=iout}
+C {devices/lab_pin.sym} -400 -540 0 0 {name=l10 sig_type=std_logic lab=iout}
+T {Base, 76 units} 0 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=Mbase[75:0]
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -35,14 +35,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -830 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l12 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 -770 0 0 {name=l13 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 20 -770 0 0 {name=l13 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 20 -800 0 0 {name=l14 sig_type=std_logic lab=vdd}
-T {W/L 29 puts the unit deep in weak inversion, so it saturates in the 0.15 V left under vring at 1.08 V.
-At 14 um the code-63 current moved more than 1% between 1.08 and 1.32 V at ss_hot. 14 um2 for about 1.3% unit sigma. Base 62 keeps the code-0 step near 0.82/62 and I(61)/I(2) at 1.92.} 40 -880 0 0 0.15 0.15 {}
+T {sigma(I)/I about 0.5% by Pelgrom (2.2 mV um over sqrt(8 um2) is 0.78 mV, gm/I 6.5 /V), long L for output resistance} 40 -860 0 0 0.15 0.15 {}
 T {Bit 0, 1 unit} 500 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=Mu0
-l=0.7u
-w=20u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -52,10 +51,10 @@ C {devices/lab_pin.sym} 520 -830 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -800 0 0 {name=l16 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 520 -770 0 0 {name=l17 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 520 -800 0 0 {name=l18 sig_type=std_logic lab=vdd}
-T {unit} 540 -860 0 0 0.15 0.15 {}
+T {unit as base} 540 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -550 0 0 {name=Mon0
 l=0.13u
-w=1.2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -63,12 +62,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -580 0 0 {name=l19 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 480 -550 0 0 {name=l20 sig_type=std_logic lab=code0_b}
-C {devices/lab_pin.sym} 520 -520 0 0 {name=l21 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 520 -520 0 0 {name=l21 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 520 -550 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {1.2u a unit, 7 mV drop at ss} 540 -610 0 0 0.15 0.15 {}
+T {width follows bit current} 540 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -550 0 0 {name=Mdump0
 l=0.13u
-w=1.2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -106,10 +105,10 @@ C {devices/lab_pin.sym} 520 -120 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -150 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {minimum, static code} 540 -210 0 0 0.15 0.15 {}
 T {Bit 1, 2 units} 1000 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=Mu1
-l=0.7u
-w=40u
-ng=2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=Mu1[1:0]
+l=8u
+w=1u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -118,10 +117,10 @@ C {devices/lab_pin.sym} 1020 -830 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=l36 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1020 -770 0 0 {name=l37 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1020 -800 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {two unit fingers in one device: its sigma matched two separate units in the 30-sample run} 1040 -860 0 0 0.15 0.15 {}
+T {unit} 1040 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=Mon1
 l=0.13u
-w=2.4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -129,12 +128,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -580 0 0 {name=l39 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 980 -550 0 0 {name=l40 sig_type=std_logic lab=code1_b}
-C {devices/lab_pin.sym} 1020 -520 0 0 {name=l41 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 1020 -520 0 0 {name=l41 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {1.2u a unit} 1040 -610 0 0 0.15 0.15 {}
+T {width follows bit current} 1040 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -550 0 0 {name=Mdump1
 l=0.13u
-w=2.4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -173,8 +172,8 @@ C {devices/lab_pin.sym} 1020 -150 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {minimum, static code} 1040 -210 0 0 0.15 0.15 {}
 T {Bit 2, 4 units} 1500 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=Mu2[3:0]
-l=0.7u
-w=20u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -184,10 +183,10 @@ C {devices/lab_pin.sym} 1520 -830 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -800 0 0 {name=l56 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1520 -770 0 0 {name=l57 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1520 -800 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {separate units: a merged device had 34% more sigma} 1540 -860 0 0 0.15 0.15 {}
+T {unit} 1540 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=Mon2
 l=0.13u
-w=4.8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -195,12 +194,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -580 0 0 {name=l59 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1480 -550 0 0 {name=l60 sig_type=std_logic lab=code2_b}
-C {devices/lab_pin.sym} 1520 -520 0 0 {name=l61 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 1520 -520 0 0 {name=l61 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 1520 -550 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {1.2u a unit} 1540 -610 0 0 0.15 0.15 {}
+T {width follows bit current} 1540 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=Mdump2
 l=0.13u
-w=4.8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -239,8 +238,8 @@ C {devices/lab_pin.sym} 1520 -150 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {minimum, static code} 1540 -210 0 0 0.15 0.15 {}
 T {Bit 3, 8 units} 2000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=Mu3[7:0]
-l=0.7u
-w=20u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -250,10 +249,10 @@ C {devices/lab_pin.sym} 2020 -830 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -800 0 0 {name=l76 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2020 -770 0 0 {name=l77 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 2020 -800 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {separate units: a merged device had 15% more sigma} 2040 -860 0 0 0.15 0.15 {}
+T {unit} 2040 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -550 0 0 {name=Mon3
 l=0.13u
-w=9.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -261,12 +260,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -580 0 0 {name=l79 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 1980 -550 0 0 {name=l80 sig_type=std_logic lab=code3_b}
-C {devices/lab_pin.sym} 2020 -520 0 0 {name=l81 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 2020 -520 0 0 {name=l81 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 2020 -550 0 0 {name=l82 sig_type=std_logic lab=vdd}
-T {1.2u a unit} 2040 -610 0 0 0.15 0.15 {}
+T {width follows bit current} 2040 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -550 0 0 {name=Mdump3
 l=0.13u
-w=9.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -305,8 +304,8 @@ C {devices/lab_pin.sym} 2020 -150 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {minimum, static code} 2040 -210 0 0 0.15 0.15 {}
 T {Bit 4, 16 units} 2500 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=Mu4[15:0]
-l=0.7u
-w=20u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -316,24 +315,24 @@ C {devices/lab_pin.sym} 2520 -830 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2480 -800 0 0 {name=l96 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2520 -770 0 0 {name=l97 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 2520 -800 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {separate units: a merged device had 20% more sigma} 2540 -860 0 0 0.15 0.15 {}
+T {unit} 2540 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -550 0 0 {name=Mon4
 l=0.13u
-w=19.2u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2520 -580 0 0 {name=l99 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 2480 -550 0 0 {name=l100 sig_type=std_logic lab=code4_b}
-C {devices/lab_pin.sym} 2520 -520 0 0 {name=l101 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 2520 -520 0 0 {name=l101 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 2520 -550 0 0 {name=l102 sig_type=std_logic lab=vdd}
-T {1.2u a unit, fingers at most 9.6u} 2540 -610 0 0 0.15 0.15 {}
+T {width follows bit current} 2540 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -550 0 0 {name=Mdump4
 l=0.13u
-w=19.2u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -371,8 +370,8 @@ C {devices/lab_pin.sym} 2520 -150 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {minimum, static code} 2540 -210 0 0 0.15 0.15 {}
 T {Bit 5, 32 units} 3000 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -800 0 0 {name=Mu5[31:0]
-l=0.7u
-w=20u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -382,24 +381,24 @@ C {devices/lab_pin.sym} 3020 -830 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2980 -800 0 0 {name=l116 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3020 -770 0 0 {name=l117 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 3020 -800 0 0 {name=l118 sig_type=std_logic lab=vdd}
-T {separate units: a merged device had 37% more sigma} 3040 -860 0 0 0.15 0.15 {}
+T {unit} 3040 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -550 0 0 {name=Mon5
 l=0.13u
-w=38.4u
-ng=4
+w=8u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3020 -580 0 0 {name=l119 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 2980 -550 0 0 {name=l120 sig_type=std_logic lab=code5_b}
-C {devices/lab_pin.sym} 3020 -520 0 0 {name=l121 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 3020 -520 0 0 {name=l121 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 3020 -550 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {1.2u a unit, fingers at most 9.6u} 3040 -610 0 0 0.15 0.15 {}
+T {width follows bit current, under 20 mV on} 3040 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -550 0 0 {name=Mdump5
 l=0.13u
-w=38.4u
-ng=4
+w=8u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -435,8 +434,8 @@ C {devices/lab_pin.sym} 2980 -150 0 0 {name=l132 sig_type=std_logic lab=code5}
 C {devices/lab_pin.sym} 3020 -120 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 -150 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {minimum, static code} 3040 -210 0 0 0.15 0.15 {}
-T {A dumped bit flows to vss through a PMOS, so its drain sits one |V_GS| above ground and the unit stays in saturation.
-Every unit is always on and the supply carries the full DAC current at every code.} 0 -450 0 0 0.2 0.2 {}
+T {The dump switch is a PMOS to vss, so its source settles one |V_GS| above ground,
+near the voltage on iout. The unit drain then moves little when a bit toggles.} 0 -450 0 0 0.2 0.2 {}
 T {Wire loads} 3600 -1000 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3600 -800 0 0 {name=C1
 m=1
@@ -444,18 +443,16 @@ value=40f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 3600 -830 0 0 {name=l135 sig_type=std_logic lab=vring}
+C {devices/lab_pin.sym} 3600 -830 0 0 {name=l135 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 3600 -770 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {vring across the array} 3560 -880 0 0 0.15 0.15 {}
 C {devices/capa.sym} 3720 -800 0 0 {name=C2
 m=1
-value=60f
+value=40f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
 C {devices/lab_pin.sym} 3720 -830 0 0 {name=l137 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3720 -770 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {vbp to all 125 gates} 3700 -880 0 0 0.15 0.15 {}
 C {devices/capa.sym} 3840 -800 0 0 {name=C3
 m=1
 value=2f
@@ -504,4 +501,3 @@ device="ceramic capacitor"
 lvs_ignore=open}
 C {devices/lab_pin.sym} 4440 -830 0 0 {name=l149 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 4440 -770 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {drain nets, by bit width} 3840 -880 0 0 0.15 0.15 {}

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -600 -60 0 0 {name=l7 sig_type=std_logic lab=bbn}
 T {LO buffer, positive phase} -400 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -60 0 0 {name=M1P
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} -280 -90 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -320 -60 0 0 {name=l9 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} -280 -30 0 0 {name=l10 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -280 -60 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {small load on the restored tap} -260 -120 0 0 0.15 0.15 {}
+T {tap load, same as every ring tap} -260 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 60 0 0 {name=M2P
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -45,10 +45,10 @@ C {devices/lab_pin.sym} -280 30 0 0 {name=l12 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -320 60 0 0 {name=l13 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} -280 90 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 60 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {half the PMOS} -260 0 0 0 0.15 0.15 {}
+T {tap load, same as every ring tap} -260 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M3P
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 120 -60 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {strong pull-up evens the duty cycle} 140 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M4P
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 120 60 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {fanout 2.4} 140 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M5P
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 520 -60 0 0 {name=l27 sig_type=std_logic lab=vdd}
 T {drives the switch gate} 540 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M6P
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 520 30 0 0 {name=l28 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 480 60 0 0 {name=l29 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 520 90 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 60 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {0.4 um left the gate high 51.0% of the period at tt, 0.5 um gives 50.5%} 540 0 0 0 0.15 0.15 {}
+T {drives the switch gate} 540 0 0 0 0.15 0.15 {}
 C {devices/capa.sym} 900 -60 0 0 {name=C1P
 m=1
 value=1f
@@ -128,7 +128,7 @@ T {wire estimate, gate route} 1530 -120 0 0 0.15 0.15 {}
 T {LO buffer, negative phase} -400 270 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 340 0 0 {name=M1N
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -138,10 +138,10 @@ C {devices/lab_pin.sym} -280 310 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -320 340 0 0 {name=l39 sig_type=std_logic lab=lon}
 C {devices/lab_pin.sym} -280 370 0 0 {name=l40 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -280 340 0 0 {name=l41 sig_type=std_logic lab=vdd}
-T {small load on the restored tap} -260 280 0 0 0.15 0.15 {}
+T {tap load, same as every ring tap} -260 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 460 0 0 {name=M2N
 l=0.13u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -151,10 +151,10 @@ C {devices/lab_pin.sym} -280 430 0 0 {name=l42 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -320 460 0 0 {name=l43 sig_type=std_logic lab=lon}
 C {devices/lab_pin.sym} -280 490 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 460 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {half the PMOS} -260 400 0 0 0.15 0.15 {}
+T {tap load, same as every ring tap} -260 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=M3N
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 120 340 0 0 {name=l49 sig_type=std_logic lab=vdd}
 T {strong pull-up evens the duty cycle} 140 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=M4N
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 120 460 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {fanout 2.4} 140 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 340 0 0 {name=M5N
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 520 340 0 0 {name=l57 sig_type=std_logic lab=vdd}
 T {drives the switch gate} 540 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 460 0 0 {name=M6N
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 520 430 0 0 {name=l58 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 480 460 0 0 {name=l59 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 520 490 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 460 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {as M6P} 540 400 0 0 0.15 0.15 {}
+T {drives the switch gate} 540 400 0 0 0.15 0.15 {}
 C {devices/capa.sym} 900 340 0 0 {name=C1N
 m=1
 value=1f
@@ -234,7 +234,7 @@ T {wire estimate, gate route} 1530 280 0 0 0.15 0.15 {}
 T {Switches and hold loads} -400 770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 900 0 0 {name=M7P
 l=0.13u
-w=1.25u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -244,10 +244,10 @@ C {devices/lab_pin.sym} -280 870 0 0 {name=l68 sig_type=std_logic lab=bbp}
 C {devices/lab_pin.sym} -320 900 0 0 {name=l69 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} -280 930 0 0 {name=l70 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} -280 900 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {Half the first cut's 2.5 um, with its buffer halved too: the gain dropped from +1.8 to +0.7 dB at tt and the LO buffers from 69 to 44 uA a mixer, against a -6 dB limit.} -260 840 0 0 0.15 0.15 {}
+T {Ron 220 to 370 ohm over corners} -260 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=M7N
 l=0.13u
-w=1.25u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 120 870 0 0 {name=l72 sig_type=std_logic lab=bbn}
 C {devices/lab_pin.sym} 80 900 0 0 {name=l73 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 120 930 0 0 {name=l74 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 120 900 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {as M7P} 140 840 0 0 0.15 0.15 {}
+T {Ron 220 to 370 ohm over corners} 140 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 500 900 0 0 {name=C4P
 model=cap_cmim
 w=27.1e-6
@@ -329,57 +329,3 @@ lvs_ignore=open}
 C {devices/lab_pin.sym} 1400 1120 0 0 {name=l88 sig_type=std_logic lab=bbn}
 C {devices/lab_pin.sym} 1400 1180 0 0 {name=l89 sig_type=std_logic lab=vss}
 T {wire estimate} 1430 1090 0 0 0.15 0.15 {}
-T {Duty latch} 1800 -130 0 0 0.3 0.3 {}
-T {A weak cross-coupled pair on bp and bn makes each edge wait for the other phase, so the gate duty follows the crossing of the pair rather than one inverter's trip point. With the tap latch in the ring the gates run 48 to 51% at tt, ss_cold and ff_cold, where the plain chain gave 43% at ss_cold.} 1800 -100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 40 0 0 {name=MXP
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 10 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 40 0 0 {name=l91 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1820 70 0 0 {name=l92 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1820 40 0 0 {name=l93 sig_type=std_logic lab=vdd}
-T {half of M3P. A pair on the gate nodes at half of M5P cost 50 uW at ss_cold.} 1840 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MXN
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 130 0 0 {name=l94 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1780 160 0 0 {name=l95 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1820 190 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 160 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {minimum width} 1840 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 340 0 0 {name=MXPN
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 310 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 340 0 0 {name=l99 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1820 370 0 0 {name=l100 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1820 340 0 0 {name=l101 sig_type=std_logic lab=vdd}
-T {as MXP} 1840 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MXNN
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l102 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1780 460 0 0 {name=l103 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1820 490 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 460 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {as MXN} 1840 500 0 0 0.15 0.15 {}

@@ -15,8 +15,33 @@ C {devices/ipin.sym} -700 -180 0 0 {name=p4 lab=div_en}
 C {devices/lab_pin.sym} -700 -180 0 0 {name=l4 sig_type=std_logic lab=div_en}
 C {devices/opin.sym} -700 -140 0 0 {name=p5 lab=div_out}
 C {devices/lab_pin.sym} -700 -140 0 0 {name=l5 sig_type=std_logic lab=div_out}
-T {Clock gate} -500 -150 0 0 0.3 0.3 {}
-T {The restored tap drives the gate directly. An inverter ahead of it toggled with div_en low and drew 5 uA in lock.} -500 -110 0 0 0.15 0.15 {}
+T {Tap buffer and clock gate} -500 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -60 0 0 {name=M1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -380 -90 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -420 -60 0 0 {name=l7 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -380 -30 0 0 {name=l8 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} -380 -60 0 0 {name=l9 sig_type=std_logic lab=vdd}
+T {tap load, same as every ring tap} -360 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=M2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -380 30 0 0 {name=l10 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} -420 60 0 0 {name=l11 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -380 90 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 60 0 0 {name=l13 sig_type=std_logic lab=vss}
+T {tap load, same as every ring tap} -360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M3
 l=0.13u
 w=0.8u
@@ -26,10 +51,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -60 0 0 {name=l15 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l15 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l16 sig_type=std_logic lab=clk1}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l17 sig_type=std_logic lab=vdd}
-T {1.6 um on the tap} 40 -120 0 0 0.15 0.15 {}
+T {1.6 um on tap, as in the mixer} 40 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M4
 l=0.13u
 w=0.8u
@@ -52,10 +77,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 0 0 {name=l22 sig_type=std_logic lab=clk1}
-C {devices/lab_pin.sym} -20 60 0 0 {name=l23 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l23 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l24 sig_type=std_logic lab=gate_mid}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {1.6 um on the tap} 40 0 0 0 0.15 0.15 {}
+T {1.6 um on tap, as in the mixer} 40 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M6
 l=0.13u
 w=0.8u
@@ -491,6 +516,15 @@ C {devices/lab_pin.sym} -20 2160 0 0 {name=l151 sig_type=std_logic lab=out_b}
 C {devices/lab_pin.sym} 20 2190 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2160 0 0 {name=l153 sig_type=std_logic lab=vss}
 T {drives a logic input} 40 2100 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 2040 0 0 {name=C41
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {devices/lab_pin.sym} 400 2010 0 0 {name=l154 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 400 2070 0 0 {name=l155 sig_type=std_logic lab=vss}
+T {wire estimate} 430 1980 0 0 0.15 0.15 {}
 C {devices/capa.sym} 700 2040 0 0 {name=C42
 m=1
 value=2f

@@ -12,44 +12,31 @@ DECKS = {"lock": (ROOT / "benches/lo_lock.inc", "lo_target"), "top": (ROOT / "be
 RUN = re.compile(r"  let code = next\n.*?  let codes\[runs\] = code\n", re.S)
 
 
-SETTINGS = re.compile(r"let (free_ns|settle_ns|edges|max_step|step_settle_ns|lsb_settle_ns|start_settle_ns"
-                      r"|pins_ns|walk_edges|walk_read_ns) = ")
-
-
 def search_deck(deck, formula, target_hz):
-    """The deck's search loop with each transient replaced by f(code) from FORMULA, in Hz.
-
-    FORMULA may read the deck's own timing: settled (start of the reading), changed (time of the
-    last code change) and step_size (codes moved by that change).
-    """
+    """The deck's search loop with each transient replaced by f(code) from FORMULA, in Hz."""
     path, target = DECKS[deck]
     text = path.read_text()
     start = text.index("let code_low")
     loop = text[start:]
-    end = loop.index("\nend\n", loop.index("while running")) + len("\nend\n")
+    end = loop.index("\nend\n", loop.index("while searching")) + len("\nend\n")
     loop = loop[:end]
     runs = RUN.findall(loop)
     assert len(runs) == 1, "the deck's run step is not where the test expects it"
-    stub = (f"  let code = next\n  let edge_first = 0\n  let edge_last = (count_edges - 1)/({formula})\n"
-            f"  let codes[runs] = code\n")
+    stub = f"  let code = next\n  let edge_first = 0\n  let edge_last = (edges - 1)/({formula})\n  let codes[runs] = code\n"
     loop = RUN.sub(lambda match: stub, loop)
-    settings = "\n".join(line for line in text.splitlines() if SETTINGS.match(line))
+    settings = "\n".join(line for line in text.splitlines()
+                         if re.match(r"let (free_ns|settle_ns|edges|max_step) = ", line))
     return f"""* code search on a made-up curve
 .temp 85
 v1 a 0 1
 r1 a 0 1k
 .control
 let vsup = 1.08
-let band_point = 1
-let lock_range = 0
 let {target} = {target_hz}
 {settings}
 {loop}
-let found = codes[chosen]
-let search_runs = walk_first
-echo "found $&found after $&search_runs runs:$tried_codes"
-echo "read:$tried_mhz"
-echo "walk:$walk_codes"
+let found = codes[nearest]
+echo "found $&found after $&runs runs:$tried_codes"
 .endc
 .end
 """
@@ -128,29 +115,3 @@ def test_no_bracket_fails_naming_supply_temperature_and_codes(tmp_path, formula,
 def test_top_target_below_preset_1_fails(tmp_path):
     message = search(tmp_path, "top", "800e6+2e6*code", 790e6)
     assert isinstance(message, str) and "codes 16 48 1" in message
-
-
-# f(code) of a DAC that settles slowly: a change of n codes reads low by n times a fraction per code,
-# decaying with 8 ns, and the ring's start reads 5% low, decaying with 25 ns. The top deck's search
-# phases read 17 ns after the code reaches the pins, so it gets a larger fraction to be misled.
-SETTLING = ("(400e6+8e6*code)*(1-{fraction}*step_size*exp(-(settled-changed)/8e-9))"
-            "*(1-0.05*exp(-settled/25e-9))")
-FRACTION = {"lock": 0.002, "top": 0.005}
-
-
-@pytest.mark.parametrize("deck, target", [("lock", 600e6), ("lock", 784e6), ("top", 603e6), ("top", 763e6)])
-def test_slowly_settling_dac_does_not_choose_early(tmp_path, deck, target):
-    formula = SETTLING.format(fraction=FRACTION[deck])
-    (tmp_path / "search.sp").write_text(search_deck(deck, formula, target))
-    run = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    found = re.search(r"^found (\d+) after (\d+) runs:(.*)$", run.stdout, re.M)
-    assert found, run.stdout + run.stderr
-    read = re.search(r"^read:(.*)$", run.stdout, re.M)[1].split()
-    walk = re.search(r"^walk:(.*)$", run.stdout, re.M)[1].split()
-    answer = nearest_code(lambda code: 400e6 + 8e6 * code, target)
-    assert int(found[1]) == answer
-    # the search phases alone, read before the DAC settles, point at another code
-    tried = [int(code) for code in found[3].split()]
-    early = min(zip(tried, read), key=lambda pair: abs(float(pair[1]) * 1e6 - target))[0]
-    assert early != answer
-    assert str(answer) in walk and len(walk) >= 2
