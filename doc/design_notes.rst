@@ -671,3 +671,37 @@ Matching limit of the drawn ring
    span, gave +3.70 degrees, and 3 fF more on both stage-3 nodes, outside it, gave +1.33 degrees: +0.30 and
    -0.49 degrees per fF. The drawn ring's node pairs must match within about 1 fF to hold 0.5 degrees. Only
    ss_hot was run.
+
+Centring after the wider followers
+   The 10 um followers moved high-band code 61 at ss_hot from 926 to 868.6 MHz, below 900, while low-band
+   code 2 at ff_cold stayed at 380.4 MHz. A unit current 8% higher (XMm 5.55 um against XMd's 24 um, XMsink
+   22.7 um so the trim keeps its operating point) with band capacitors of 6.3 um and a replica band load of
+   4.5 um gives 931.85 MHz at ss_hot and 378.9 MHz at ff_cold, with high-band code 2 at 673.4 MHz (ff_cold)
+   and low-band code 61 at 481.4 MHz (ss_hot). dachead reads 0.22% at ss_hot and 0.41% at ss_cold with 6.0 um
+   capacitors and the same current. On that commit (4776e95) the lock deck at tt, point 4, reads 2.60 ppm,
+   0.76 degrees and 1.052 mW, lockrange at ss_cold, point 4, +2% reads 6.44 ppm and 2.50 degrees, and at
+   ff_cold, point 1, -2% 2.19 ppm and 2.67 degrees. The power row fails by 5%. Open.
+
+Smaller mixer buffers again
+   With the mixer switch at 0.8 um and its last two stages cut by a third, the lock at tt, point 4, drew
+   1.035 mW (0.017 mW less) with -0.37 dB of gain, and a lock at ss_hot, point 2, read 1096 ppm with its
+   halves at -1714 and -477 ppm, so it had not settled. The cause is not traced, and the change was not
+   taken.
+
+Solver settings and CPU
+   The whole IP's step is held at the 20 ps limit by the ring's edges, so the CPU follows the simulated time.
+   On the tuning deck at tt, abstol 1e-10 with vntol 1e-5 took 236 s, reltol 2e-3 and 4e-3 took 212 and
+   210 s, against about 223 s at the project's settings, with the same figures to 0.01 MHz. Looser settings
+   do not buy the CPU back.
+
+CI time of the current-fed core
+   The current-fed core with the settled-reading decks was not put into CI. Single runs on the schematic
+   took about 9.5 CPU minutes for a lock or lockrange run (walk phases and the 60 ns start), 47.5 for top,
+   3.5 to 5.5 for tuning, 4.7 for dacstep, 5.5 for tempco and 10 for injmode, against 4.0 to 5.2, 35 to 39,
+   1.0 and 0.9 on the foot-starved core. The whole IP also costs about 0.85 CPU seconds a simulated
+   nanosecond against 0.6 before. With 40 mismatch runs each of tuning and dacstep and 64 lock and lockrange
+   runs that adds to about 1,400 CPU minutes, about 180 minutes on 8 cores, over the 120 minutes of CI.
+   The DAC's 125 unit instances are about a third of the devices; merging them is ruled out by the
+   mismatch run above ("Merged DAC bits"). The next steps are a start from a settled bias and vring, so
+   that a free-running read need not wait 60 ns after the ring's start, and a search that predicts the
+   code from one settled reading. Open.
