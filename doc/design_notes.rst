@@ -690,9 +690,9 @@ Smaller mixer buffers again
 
 Solver settings and CPU
    The whole IP's step is held at the 20 ps limit by the ring's edges, so the CPU follows the simulated time.
-   On the tuning deck at tt, abstol 1e-10 with vntol 1e-5 took 236 s, reltol 2e-3 and 4e-3 took 212 and
-   210 s, against about 223 s at the project's settings, with the same figures to 0.01 MHz. Looser settings
-   do not buy the CPU back.
+   On the tuning deck at tt (commit 46b731f), abstol 1e-10 with vntol 1e-5 took 236 s, and reltol 2e-3 and
+   4e-3 took 212 and 210 s, all with the project's figures to 0.01 MHz. The project's settings were not timed
+   on that netlist (223 s on an earlier one), so looser settings buy back at most a few percent.
 
 CI time of the current-fed core
    The current-fed core with the settled-reading decks was not put into CI. Single runs on the schematic
