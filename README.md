@@ -23,19 +23,27 @@ through buffers.
 
 ## Status
 
-The ring in this release is the first circuit: its stages are starved by NMOS feet, with unstarved pull-ups.
-Its review found that it cannot hold the tuning range over the whole supply, temperature and passive range
-(design review CR1 to CR4), so the plan now feeds the ring from the DAC on its own supply node. That
-current-fed core runs on the schematic but does not meet its rows yet, so it is kept off main and is not
-judged by signoff. Its third cut is on the branch current-fed (commit 6fa2d2f): a wider ring, injection by
-an NMOS pull-down and an NMOS follower on stage 3, larger band capacitors, deeper weak-inversion DAC units
-and a faster bias whose reference follows vring. On the schematic with nominal devices it holds the DAC
-headroom row and brackets both bands at ss_hot and ff_cold. Whole-IP lock runs at commit c7e4a5e (one bias
-change earlier, schematic) locked every ±2% case they tried. It is not ready for main: in those runs the
-power row read 1.094 mW at tt against 1.0 mW and the I/Q error reached 2.998 degrees at ss_cold +2%, the DAC
-at 6fa2d2f takes up to 33 ns to settle after a code step where the lock decks' search waits 10 ns, and
-nothing has been run over mismatch. The design notes ("Current-fed core", first, second
-and third cut) give the runs and causes, and signoff/pending lists the core with the rows that come with it.
+The core that CI judges in this release is still the first circuit: its stages are starved by NMOS feet, with
+unstarved pull-ups. Its review found that it cannot hold the tuning range over the whole supply, temperature
+and passive range (design review CR1 to CR4), so the plan feeds the ring from the DAC on its own supply node.
+
+That current-fed core is in the history of main. Commit 4776e95 holds it, with the bias, DAC, ring, taps,
+pulse generator and mixer rebuilt from the third cut's design notes and decks that read each code only after
+the DAC has settled, with the reference at the rate the code is judged against (design review TR2, TR3). The
+commit after it, 2ddf239, puts back the foot-starved circuits and benches, so that `git revert 2ddf239`
+brings the current-fed core back. It is kept out of CI because its full signoff run needs about 1,400 CPU
+minutes by the CPU of single runs, about 180 minutes on 8 cores, and CI stops at 120 (design notes, "CI time
+of the current-fed core").
+
+On the schematic with nominal devices at 4776e95, the current-fed core brackets both bands at ss_hot and
+ff_cold, with high-band code 61 at 931.85 MHz (ss_hot) and low-band code 2 at 378.9 MHz (ff_cold) from the
+tuning deck. The DAC's supply shift is 0.22% at ss_hot and 0.41% at ss_cold, from the dachead deck on the
+6.0 um band capacitors. The locks that were run held: tt, point 4, 2.60 ppm and 0.76 degrees; ss_cold,
+point 4, +2%, 6.44 ppm and 2.50 degrees; ff_cold, point 1, -2%, 2.19 ppm and 2.67 degrees. It draws 1.052 mW
+at tt, point 4, against the 1.0 mW of the power row. Before the last centring (commit e90797c) the bias loops had
+at least 77 degrees of phase margin at every corner (biasloop), and bias start-up took 1.1 to 3.2 us with
+the planted fault still caught. Nothing has been run over mismatch, at the crossed corners or in `make iq-sweep` on it.
+signoff/pending lists the core and the rows that come with it.
 
 ## Results
 
@@ -199,6 +207,7 @@ Two commands do all the set-up and work, from the project's root:
 | `make spread` | fixed-code free-running frequency at codes 2, 32 and 61 in both bands at the four corners | about 5 minutes |
 | `make tempco` | code-32 frequency in both bands at -20, 27 and 85 C at tt | about 1.5 minutes |
 | `make crossed` | tuning, startup, ringstart and lock at points 1 and 4 on nominal devices at the 28 crossed corners of the plan (ss and ff with wcs and bcs passives, tt, sf and fs with typical ones, each at 1.08 and 1.32 V and -20 and 85 C); table in build/crossed/table.md | about 330 minutes |
+| `make iq-sweep` | lockrange at offsets of -2 to +2% in 0.5% steps at ss_cold point 4 and ff_cold point 1, with the I/Q error of each half of the window; table in build/iq_sweep/table.md | about 180 minutes on the current-fed core, not run |
 | `make iq-mismatch` | the I/Q error at point 3 at tt over 20 mismatch samples (SAMPLES=N for fewer); table in build/iq_mismatch/table.md | about 90 minutes |
 
 JOBS (default 8) sets how many simulations run at once.
