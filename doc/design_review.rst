@@ -241,8 +241,9 @@ The last column names the run that covers each case; where that run does not exi
      - The lock decks print the frequency error and the I/Q error over each half of the 102-cycle window
        (17 reference periods each). A run whose halves differ by more than 0.2 degrees needs a longer
        pull-in, not another code.
-     - The project rows lock_settled and lockrange_settled on every lock and lockrange run, and
-       ``make iq-sweep`` (offsets -2 to +2% at ss_cold point 4 and ff_cold point 1, table in the README).
+     - The project rows lock_settled and lockrange_settled on every lock and lockrange run, which judge the
+       foot-starved core in this release. ``make iq-sweep`` (offsets -2 to +2% at ss_cold point 4 and ff_cold
+       point 1) exists but has not been run in full, so the README has no table yet.
    * - TR2
      - The replica draws from vring in proportion to the reference rate, so a free-running figure taken with
        the reference stopped read about 2.9% fast at code 48, tt.
@@ -250,7 +251,8 @@ The last column names the run that covers each case; where that run does not exi
      - Every free-running figure is taken with the reference running at the rate it is judged against and
        injection off (tuning, dacstep's gain, tempco, spread, crossed, the lock decks' search and the
        lockrange offset). injmode runs on the whole IP with the reference running.
-     - The bracketing rows, injection_mode and main_function at the four corners.
+     - The bracketing rows, injection_mode and main_function at the four corners, with the decks of the
+       current-fed core at commit 4776e95. They are not in this release, whose core has no replica on vring.
    * - TR3
      - The lock decks read a search phase 10 ns after a code change, while the DAC took 19 to 33 ns to settle
        from a multi-code step, so one search picked a code about 3.7% off. The bias had been made faster,
@@ -258,14 +260,17 @@ The last column names the run that covers each case; where that run does not exi
      - major
      - Decks read a code only after the DAC has settled from the start and from each code change. The
        bias's fast path is sized for one-LSB steps and start-up only.
-     - tests/test_code_search.py (the search on a slowly settling reading), the dacsettle figures at the
-       four corners (design notes), and the power row.
+     - At commit 4776e95: tests/test_code_search.py (the search on a slowly settling reading) and the
+       per-cycle settling figures at the four corners (design notes). Not in this release, whose decks
+       read the foot-starved core. The bias current fell from 116 to 84 uA at tt.
    * - TR4
      - The third cut drew 1.094 mW at tt, point 4, in blocks whose current does not follow the code.
      - major
      - The three idle taps become MIM loads with no supply current, the mixer switches and their LO buffers
        shrink while the conversion gain stays at -4 dB or better, and the bias follows TR3.
-     - The power row, and the split-supply power by block in the README.
+     - The power row. At commit 4776e95 the whole IP reads 1.052 mW at tt, so the row is not met on the
+       current-fed core yet. A split supply of the ring's loads is in the design notes; the README has no
+       full table by block yet.
    * - TR5
      - Single-stage injection gives about 90·ε degrees of I/Q error, and a constant of +0.7 to +1.0 degrees
        at the ss corners added to it (2.998 degrees at ss_cold +2%). A drawn ring's unequal links move the
@@ -273,14 +278,18 @@ The last column names the run that covers each case; where that run does not exi
      - major
      - Trace the constant part and bring it under 0.5 degrees, and record the degrees per fF on one stage
        pair inside and outside the I-to-Q span as the layout's matching limit.
-     - iq_residue and lo_iq_phase_error at every corner; the sensitivity runs in the design notes.
+     - iq_residue and lo_iq_phase_error at every corner, and the sensitivity runs in the design notes
+       (ss_hot only). The constant is still +0.81 degrees at ss_cold and -0.57 at ff_cold from an ideal
+       current, so the fix is not complete.
    * - TR6
      - The bias's feedback loops (gain stage and follower onto vbp, trim integrator, output loop) had no
        stability check, and a 40 um follower had rung at about 30 MHz.
      - major
      - A locked row, bias_loop_phase_margin, of at least 45 degrees at every corner, each loop broken in
        turn in .ac with vring held at its running value and the DAC as load.
-     - bias_loop_phase_margin (benches/biasloop.sp); again on the extracted DAC once it is drawn.
+     - bias_loop_phase_margin (benches/biasloop.sp at commit 4776e95, at least 77 degrees at every corner
+       before the last centring). The foot-starved core in this release has no such bench, so the row is
+       pending. Again on the extracted DAC once it is drawn.
    * - TR7
      - signoff starts runs in the order of the rows, and main_function came late, so the four top runs
        started 44 to 52 minutes into CI.
