@@ -262,7 +262,7 @@ The last column names the run that covers each case; where that run does not exi
        bias's fast path is sized for one-LSB steps and start-up only.
      - At commit 4776e95: tests/test_code_search.py (the search on a slowly settling reading) and the
        per-cycle settling figures at the four corners (design notes). Not in this release, whose decks
-       read the foot-starved core. The bias current fell from 116 to 84 uA at tt.
+       read the foot-starved core. The bias current fell from 116 to 84 uA at tt (before the last centring).
    * - TR4
      - The third cut drew 1.094 mW at tt, point 4, in blocks whose current does not follow the code.
      - major
