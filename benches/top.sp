@@ -58,6 +58,9 @@ xbdiv div_en cal_diven vdd_logic 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+* The d_cosim devices drop trtol to 1 for the whole circuit unless xtrtol is set. The lock decks run
+* at the default of 7, and at 1 the four top runs held CI past its 120 minutes.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
