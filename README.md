@@ -49,7 +49,10 @@ signoff/pending lists the core and the rows that come with it.
 
 All transistor figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet.
 "CI run" is the whole `.ci/run` on a clean clone at commit 1656cff, which ended in SIGNOFF OPEN with exactly
-the rows listed in signoff/pending failing.
+the rows listed in signoff/pending failing. The `.ci/run` at commit 2ddf239 (the same circuits, with the
+lock decks' half-window figures added) read the same worst lo_frequency_error, lo_iq_phase_error and
+iq_residue and the same two lock_range_2pct misses, which were the figures compared, and adds the rows
+lock_settled and lockrange_settled ("run at 2ddf239").
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
@@ -58,6 +61,9 @@ the rows listed in signoff/pending failing.
 | lock_range_2pct | ≤ 100 ppm | 7292 ppm; met at tt, ff_cold and ss_hot, and at ss_cold for −2% and at points 1 and 3 for +2%; at ss_cold +2% points 2 and 4 miss (7292 and 4915 ppm) | ss_cold, +2%, point 2 | schematic | CI run, pending |
 | lock_range_3pct (stretch) | ≤ 100 ppm | 24543 ppm (met at tt and ff_cold, missed at 5 of 8 slow-corner runs) | ss_cold, +3%, point 1 | schematic | CI run |
 | iq_residue (own) | ≤ 3° | 2.51° | tt, +2%, point 3 | schematic | CI run |
+| lock_settled (own) | ≤ 0.2° | 0.052° | ff_cold, point 4 | schematic | run at 2ddf239 |
+| lockrange_settled (own) | ≤ 0.2° | 0.62° where the LO slips (ss_cold, +2%, points 2 and 4); 0.052° worst where it locks | ss_cold, +2%, point 2 | schematic | run at 2ddf239, pending |
+| bias_loop_phase_margin | ≥ 45° | no bench for the foot-starved core's bias; 77° on the current-fed core's bias (ff_cold, before the last centring) | | schematic | pending |
 | low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold, sample 16 | schematic, 20 samples | CI run, pending |
 | low_band_code61 | ≥ 450 MHz | 459.7 MHz | ss_hot | schematic, 20 samples | CI run |
 | high_band_code2 | ≤ 800 MHz | 773.6 MHz | ff_cold | schematic, 20 samples | CI run |
