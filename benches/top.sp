@@ -59,7 +59,7 @@ xbdiv div_en cal_diven vdd_logic 0 sg13g2_buf_1
 .control
 set num_threads=1
 * The d_cosim devices drop trtol to 1 for the whole circuit unless xtrtol is set. The lock decks run
-* at the default of 7, and at 1 the four top runs held CI past its 120 minutes.
+* at the default of 7. At 1 each top run took about 75 CPU minutes and CI ran up to its 120-minute limit.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

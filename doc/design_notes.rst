@@ -255,10 +255,15 @@ Top run held to trtol 1
    limit) and a third of its steps are rejected. A larger step limit in the counter window therefore saves
    nothing. With `set xtrtol=7` the ff_cold run took 17 instead of 48 CPU minutes, but the free-running
    frequency rose 0.14% at code 23 and 0.65% at code 48 and count_error moved from 0.022 to 0.294 counts, so
-   the top run stays at trtol 1. The lock, lockrange and tuning decks have no XSPICE devices and run at
+   the top run stayed at trtol 1. The lock, lockrange and tuning decks have no XSPICE devices and run at
    trtol 7, so they may read the free-running frequency up to about 0.65% high at the top codes. That is
    within the margins of the bracketing rows in the last CI run, but no finer-step check of those decks has
    been run. Open.
+
+   The `.ci/run` at commit 2ddf239 then ran on a slower machine: the four top runs took about 75 CPU minutes
+   each, and the whole run was on course for more than 120 minutes. The top deck now sets xtrtol to 7, as
+   the lock decks run, and its figures at the four corners are in the README (`signoff sim ... top` at the
+   next commit).
 
 Step limit of the lock decks
    A 40 ps step limit in the lock deck at tt, point 4, made the search pick code 24 instead of 25 (8.71 ppm
