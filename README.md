@@ -52,7 +52,9 @@ All transistor figures come from the schematic with estimated wire loads; nothin
 the rows listed in signoff/pending failing. The `.ci/run` at commit 2ddf239 (the same circuits, with the
 lock decks' half-window figures added) read the same worst lo_frequency_error, lo_iq_phase_error and
 iq_residue and the same two lock_range_2pct misses, which were the figures compared, and adds the rows
-lock_settled and lockrange_settled ("run at 2ddf239").
+lock_settled and lockrange_settled ("run at 2ddf239"). The top deck then moved to trtol 7, as the lock
+decks run, and "top at trtol 7" is `signoff sim signoff/kedlo.toml top --samples 0` at the four corners on
+commit 2ddf239 with that change. At trtol 1 the CI run at 1656cff read 7.28 ppm and 0.14 counts at tt.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
@@ -71,8 +73,8 @@ lock_settled and lockrange_settled ("run at 2ddf239").
 | dac_step | ≤ 1.5% | 1.30% | ff_cold, 20 samples | schematic | CI run |
 | conversion_gain | ≥ −6 dB | +1.69 dB | ss_hot, point 2 | schematic | CI run |
 | power | ≤ 1.0 mW | 0.884 mW | tt, point 4 | schematic | CI run |
-| main_function_typical | ≤ 100 ppm | 7.28 ppm | tt | schematic, kedlo_cal in Icarus | CI run |
-| main_function | ≤ 100 ppm | 7.28 ppm (ss_hot 0.42, ss_cold 1.14, ff_cold 1.46) | tt | schematic, kedlo_cal in Icarus | CI run |
+| main_function_typical | ≤ 100 ppm | 0.086 ppm | tt | schematic, kedlo_cal in Icarus | top at trtol 7 |
+| main_function | ≤ 100 ppm | 0.48 ppm (tt 0.086, ss_hot 0.17, ss_cold 0.25) | ff_cold | schematic, kedlo_cal in Icarus | top at trtol 7 |
 | bias_startup | ≤ 5 us | 0.94 us | ss_hot, 0.1 us ramp | schematic | CI run |
 | calibration_settling | ≤ 7.2 us | not built | | model | pending |
 | model_agreement | ≤ 2% | not built | | model | pending |
@@ -86,8 +88,8 @@ lock_settled and lockrange_settled ("run at 2ddf239").
 | ring_latch_escape (own) | ≤ 3000 ns | 10.4 ns | ss_hot, low band, code 63 | schematic | CI run |
 | low_band_temperature (own) | ≤ 2% | ±1.48% (502.4, 500.9 and 516.0 MHz at -20, 27 and 85 C, code 32) | tt | schematic | CI run |
 | high_band_temperature (own) | ≤ 2% | ±1.21% (963.8, 958.5 and 982.0 MHz) | tt | schematic | CI run |
-| top_code_step (own) | −1 | −1 (also −1 at the other three corners) | tt | schematic, kedlo_cal in Icarus | CI run |
-| top_count_agreement (own) | ≤ 1 count | 0.14 counts (ss_cold 0.31, the worst of the four corners) | tt | schematic, kedlo_cal in Icarus | CI run |
+| top_code_step (own) | −1 | −1 (also −1 at the other three corners) | tt | schematic, kedlo_cal in Icarus | top at trtol 7 |
+| top_count_agreement (own) | ≤ 1 count | 0.39 counts (ss_cold 0.48, the worst of the four corners) | tt | schematic, kedlo_cal in Icarus | top at trtol 7 |
 
 In each top run the counter window stepped the code down by exactly one from one step above the dead band,
 with the count within 0.31 counts of the one expected from the free-running frequency, and the LO
