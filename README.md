@@ -97,7 +97,14 @@ then locked from the residue that was left. ring_start now counts from the first
 cycles, where the first cut's bench took the first rise, so its figures are later than before (305.5 ns worst
 then).
 
-CI time: the CI run took 85 minutes of wall time and 505 CPU minutes on 8 cores. The crossed-corner runs
+CI time of this release has not been measured on its own. The `.ci/run` at 2ddf239 ran on a machine
+slower than the one of the run at 1656cff: each of its four top runs at trtol 1 took about 75 CPU minutes,
+against 35 to 48 before. For its last 35 minutes four verification runs of the top deck at trtol 7 shared its
+8 cores, so its wall time (over 120 minutes) does not measure CI either. On the same machine the top deck at
+trtol 7 took 27 to 28 CPU minutes a run, which saves about 190 CPU minutes, or about 24 minutes of wall time on
+8 cores. The specification's 30-minute aim is not met.
+
+Earlier, the CI run took 85 minutes of wall time and 505 CPU minutes on 8 cores. The crossed-corner runs
 below shared the machine with it at the lowest scheduling priority, and for its first 6 minutes so did eight
 leftover simulations of an aborted start, so an idle machine would be a little faster. It does not meet the
 plan's 75 minutes or the specification's 30-minute aim. The four top runs start only after the lock,
