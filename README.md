@@ -99,8 +99,8 @@ then).
 
 CI time of this release has not been measured on its own. The `.ci/run` at 2ddf239 ran on a machine
 slower than the one of the run at 1656cff: each of its four top runs at trtol 1 took about 75 CPU minutes,
-against 35 to 48 before. For its last 35 minutes four verification runs of the top deck at trtol 7 shared its
-8 cores, so its wall time (over 120 minutes) does not measure CI either. On the same machine the top deck at
+against 35 to 48 before. From its 87th minute, four verification runs of the top deck at trtol 7 shared its 8
+cores for 32 minutes, so its wall time (over 120 minutes) does not measure CI either. On the same machine the top deck at
 trtol 7 took 27 to 28 CPU minutes a run, which saves about 190 CPU minutes, or about 24 minutes of wall time on
 8 cores. The specification's 30-minute aim is not met.
 
