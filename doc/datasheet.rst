@@ -20,8 +20,9 @@ current, with its own band load, so it tracks the LO period at every corner.
 
 In an idle slot (cal_en high) kedlo_cal turns injection off and the prescaler on, and counts prescaler edges over
 256 reference cycles. At three times the reference the count is 192. A count below 190 steps the code up, and one
-above 194 steps it down, once a window. When cal_en falls the logic finishes its handshake, turns the prescaler off
-and injection back on, and stops its own clock.
+above 194 steps it down, once a window. A code whose count lies within one count of 190 or 194 can read either
+side, so it may move one more step several windows later. When cal_en falls the logic finishes its handshake, turns
+the prescaler off and injection back on, and stops its own clock.
 
 Pins
 ----
@@ -74,8 +75,8 @@ corner and the run that made it. In short, from `signoff sim` runs of the lock, 
 schematic at commit 37666fa: with the code set at pins, at the typical corner the LO locks at all four band-edge
 points within 3.5 ppm and holds a 2% reference offset at all four (3% at points 1 and 4), the I/Q error is at most
 1.13 degrees (2.51 degrees with a 2% offset), the conversion gain is +2.08 to +2.29 dB and the power at 900 MHz is
-0.88 mW. A 2% offset holds at every corner except ss_cold at +2%, and the low band's lower edge at ff_cold over
-mismatch is not met yet.
+0.88 mW. A 2% offset holds at every corner except ss_cold at +2%; the low band's lower edge at ff_cold over
+mismatch is not met yet, and the bias's Mn5/Mn6 loop has less than 45 degrees of phase margin at ff_cold.
 
 The main function (one counter window from one step above the dead band, then lock) is met at all four corners:
 the window stepped the code down by one with the count within 0.31 counts of the free-running frequency, and

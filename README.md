@@ -65,7 +65,7 @@ commit 2ddf239 with that change. At trtol 1 the CI run at 1656cff read 7.28 ppm 
 | iq_residue (own) | ≤ 3° | 2.51° | tt, +2%, point 3 | schematic | CI run |
 | lock_settled (own) | ≤ 0.2° | 0.052° | ff_cold, point 4 | schematic | run at 2ddf239 |
 | lockrange_settled (own) | ≤ 0.2° | 0.62° where the LO slips (ss_cold, +2%, points 2 and 4); 0.052° worst where it locks | ss_cold, +2%, point 2 | schematic | run at 2ddf239, pending |
-| bias_loop_phase_margin | ≥ 45° | no bench for the foot-starved core's bias; 77° on the current-fed core's bias (ff_cold, before the last centring) | | schematic | pending |
+| bias_loop_phase_margin | ≥ 45° | missed: the Mn5/Mn6 loop has less than 45° at ff_cold; no project bench for this bias yet | ff_cold | schematic | pending |
 | low_band_code2 | ≤ 400 MHz | 440.3 MHz, 10 of 40 samples over | ff_cold, sample 16 | schematic, 20 samples | CI run, pending |
 | low_band_code61 | ≥ 450 MHz | 459.7 MHz | ss_hot | schematic, 20 samples | CI run |
 | high_band_code2 | ≤ 800 MHz | 773.6 MHz | ff_cold | schematic, 20 samples | CI run |
@@ -76,7 +76,7 @@ commit 2ddf239 with that change. At trtol 1 the CI run at 1656cff read 7.28 ppm 
 | main_function_typical | ≤ 100 ppm | 0.086 ppm | tt | schematic, kedlo_cal in Icarus | top at trtol 7 |
 | main_function | ≤ 100 ppm | 0.48 ppm (tt 0.086, ss_hot 0.17, ss_cold 0.25) | ff_cold | schematic, kedlo_cal in Icarus | top at trtol 7 |
 | bias_startup | ≤ 5 us | 0.94 us | ss_hot, 0.1 us ramp | schematic | CI run |
-| calibration_settling | ≤ 7.2 us | not built | | model | pending |
+| calibration_settling | ≤ 7.2 us | fails where a code's count lies within one count of a dead-band edge; model bench not built | | model | pending |
 | model_agreement | ≤ 2% | not built | | model | pending |
 | temperature_ramp_lock (stretch) | 0 slots | not built | | model | |
 | logic_bench | 0 failures | 0 | | RTL in Icarus | CI run |
