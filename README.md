@@ -97,18 +97,20 @@ then locked from the residue that was left. ring_start now counts from the first
 cycles, where the first cut's bench took the first rise, so its figures are later than before (305.5 ns worst
 then).
 
-CI time of this release: the `.ci/run` on a clean clone at commit 1e9f52f (a change to the documents alone
-after 813573d), with an empty HOME and no other work on the machine, ended in SIGNOFF OPEN with exactly the
-rows of signoff/pending failing, in 45 minutes of wall time and 351 CPU minutes on 8 cores (the user and
-system time that `time` printed for the run; the machine's busy time over the run read 352 minutes). The 28
-worst figures in its report equal those of the results table above. It is within the 120 minutes that CI allows,
-and over the specification's 30-minute aim.
+CI time of this release: the `.ci/run` on a clean clone at commit 2d4f33b, with an empty HOME and no other
+work on the machine, ended in SIGNOFF OPEN with exactly the rows of signoff/pending failing, in 100 minutes of
+wall time and 776 CPU minutes on 8 cores at 2.0 GHz (the user and system time that `time` printed for the
+run). The 28 worst figures in its report equal those of the results table above. The same run at commit
+1e9f52f, which differs from 2d4f33b only in the README's CI-time paragraphs, read the same figures in 45
+minutes of wall time and 351 CPU minutes on a machine that needed less than half the CPU time. Both are within
+the 120 minutes that CI allows, the slower with 20 minutes to spare, and both are over the specification's
+30-minute aim.
 
 The `.ci/run` at 2ddf239 ran on a machine slower than the one of the run at 1656cff: each of its four top
-runs at trtol 1 took about 75 CPU minutes, against 35 to 48 before. From its 87th minute, four verification runs of the top deck at trtol 7 shared its 8
-cores for 32 minutes, so its wall time (over 120 minutes) does not measure CI either. On the same machine the top deck at
-trtol 7 took 27 to 28 CPU minutes a run, which saves about 190 CPU minutes, or about 24 minutes of wall time on
-8 cores. The specification's 30-minute aim is not met.
+runs at trtol 1 took about 75 CPU minutes, against 35 to 48 before. From its 87th minute, four verification
+runs of the top deck at trtol 7 shared its 8 cores for 32 minutes, so its wall time (over 120 minutes) does
+not measure CI either. On the same machine the top deck at trtol 7 took 27 to 28 CPU minutes a run, which
+saves about 190 CPU minutes, or about 24 minutes of wall time on 8 cores.
 
 Earlier, the CI run took 85 minutes of wall time and 505 CPU minutes on 8 cores. The crossed-corner runs
 below shared the machine with it at the lowest scheduling priority, and for its first 6 minutes so did eight
