@@ -97,14 +97,15 @@ then locked from the residue that was left. ring_start now counts from the first
 cycles, where the first cut's bench took the first rise, so its figures are later than before (305.5 ns worst
 then).
 
-CI time of this release: the `.ci/run` on a clean clone at commit 2d4f33b, with an empty HOME and no other
-work on the machine, ended in SIGNOFF OPEN with exactly the rows of signoff/pending failing, in 100 minutes of
-wall time and 776 CPU minutes on 8 cores at 2.0 GHz (the user and system time that `time` printed for the
-run). The 28 worst figures in its report equal those of the results table above. The same run at commit
-1e9f52f, which differs from 2d4f33b only in the README's CI-time paragraphs, read the same figures in 45
-minutes of wall time and 351 CPU minutes on a machine that needed less than half the CPU time. Both are within
-the 120 minutes that CI allows, the slower with 20 minutes to spare, and both are over the specification's
-30-minute aim.
+CI time of this release: the `.ci/run` on a clean clone at commit 7e1b8f5, with an empty HOME and no other
+work on the machine, ended in SIGNOFF OPEN with exactly the rows of signoff/pending failing, in 60 minutes of
+wall time and 465 CPU minutes on 8 cores (AMD EPYC at 2.25 GHz as /proc/cpuinfo read; the CPU minutes are the
+user and system time that `time` printed for the run). The 28 worst figures in its report equal those of the
+results table above. The same run read the same figures at commit 2d4f33b in 100 minutes and 776 CPU minutes,
+and at commit 1e9f52f in 45 minutes and 351 CPU minutes; these three commits differ only in the README's
+CI-time paragraphs, so the spread comes from the machines the runs had, not from the design. All three are
+within the 120 minutes that CI allows, the slowest with 20 minutes to spare, and all are over the
+specification's 30-minute aim.
 
 The `.ci/run` at 2ddf239 ran on a machine slower than the one of the run at 1656cff: each of its four top
 runs at trtol 1 took about 75 CPU minutes, against 35 to 48 before. From its 87th minute, four verification
